@@ -138,12 +138,12 @@ def corner_table(values_path, rows, run_name):
     return f"Figures from the schematic, run: {run_name}.\n\n" + "\n".join(lines)
 
 
-def replace_block(text, block):
-    if BEGIN not in text or END not in text:
-        raise TableError("README has no results table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return f"{head}{BEGIN}\n{block}\n{END}{tail}"
+def replace_block(text, block, begin=BEGIN, end=END):
+    if begin not in text or end not in text:
+        raise TableError("the document has no table markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n{block}\n{end}{tail}"
 
 
 def main(arguments=None):
