@@ -2,9 +2,9 @@ CONFIG := signoff/channel.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test unit signoff bench results plots clean
+.PHONY: all sim test unit check signoff bench crossed results plots clean
 
-all:
+all: layout
 	@echo "nothing to build: every block is a hand-written SPICE subcircuit"
 
 sim:
@@ -16,10 +16,27 @@ bench:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+test: unit
+
+# Both configurations at once, each with its own log; either failing fails the target
+check:
+	@mkdir -p build/logs
+	@signoff run signoff/frontend.toml -j 2 > build/logs/frontend.log 2>&1 & frontend=$$!; \
+	signoff run signoff/channel.toml > build/logs/channel.log 2>&1; channel=$$?; \
+	wait $$frontend; front_status=$$?; \
+	echo "== signoff run signoff/frontend.toml"; cat build/logs/frontend.log; \
+	echo "== signoff run signoff/channel.toml"; cat build/logs/channel.log; \
+	echo "== exit status: channel $$channel, frontend $$front_status"; \
+	test $$channel -eq 0 && test $$front_status -eq 0
+
 signoff:
 	signoff run $(CONFIG)
 
-test: unit signoff
+# Crossings outside the locked corners, not run in CI
+crossed:
+	signoff sim crossed/crossed.toml frontend_gain frontend_highpass frontend_stability frontend_powerup \
+		modulator_density modulator_stability startup --out build/crossed
+	$(PYTHON) tools/crossed_table.py --run "$(RUN)"
 
 # Tables and plots for the README and datasheet, from the last signoff run
 results:
@@ -31,3 +48,15 @@ plots:
 
 clean:
 	rm -rf build
+
+# Transistor SNDR record, 4,096 cycles of the modulator alone and of the whole channel at tt and ss_cold
+.PHONY: sndr
+sndr:
+	signoff sim sndr/sndr.toml sndr_modulator sndr_chain --out build/sndr
+
+# Drawn front end, from the sizes in its schematics
+.PHONY: layout
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py spice/frontend.spice spice/frontend_ota.spice spice/frontend_cmfb.spice spice/pseudo_resistor.spice
+	$(PYTHON) layout/frontend.py $@

@@ -14,47 +14,65 @@ class MeasurementError(Exception):
 
 # READING
 
-def read_wrdata(path):
-    """Return (time, clk, bs) from `wrdata FILE v(clk) v(bs)`."""
+def read_signals(path, count):
+    """Return (time, [signal, ...]) from `wrdata FILE` with `count` vectors of one plot."""
     if not os.path.isfile(path):
-        raise MeasurementError(f"no bitstream file {path}")
-    times, clk, bs = [], [], []
+        raise MeasurementError(f"no waveform file {path}")
+    columns = 2 * count
+    times, signals = [], [[] for _ in range(count)]
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 4:
-                raise MeasurementError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
+            if len(fields) != columns:
+                raise MeasurementError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: not a number in '{line.strip()}'")
             if any(math.isnan(value) or math.isinf(value) for value in values):
                 raise MeasurementError(f"{path}:{number}: value is not finite")
-            if abs(values[0] - values[2]) > 1e-15 + 1e-9 * abs(values[0]):
-                raise MeasurementError(f"{path}:{number}: the two time columns differ")
+            for column in range(2, columns, 2):
+                if abs(values[0] - values[column]) > 1e-15 + 1e-9 * abs(values[0]):
+                    raise MeasurementError(f"{path}:{number}: the time columns differ")
             if times and values[0] < times[-1]:
                 raise MeasurementError(f"{path}:{number}: time runs backwards")
             times.append(values[0])
-            clk.append(values[1])
-            bs.append(values[3])
+            for index in range(count):
+                signals[index].append(values[2 * index + 1])
     if len(times) < 2:
         raise MeasurementError(f"{path}: no waveform")
+    return times, signals
+
+
+def read_wrdata(path):
+    """Return (time, clk, bs) from `wrdata FILE v(clk) v(bs)`."""
+    times, (clk, bs) = read_signals(path, 2)
     return times, clk, bs
 
 
 # SAMPLING
 
-def rising_edges(times, signal, threshold):
-    """Times at which the signal rises through the threshold, interpolated."""
+def crossings(times, signal, threshold, direction):
+    """Times at which the signal crosses the threshold (direction +1 rising, -1 falling, 0 either)."""
     edges = []
     for index in range(1, len(times)):
         before, after = signal[index - 1], signal[index]
-        if before < threshold <= after:
+        rising = before < threshold <= after
+        falling = before >= threshold > after
+        if (rising and direction >= 0) or (falling and direction <= 0):
             fraction = (threshold - before) / (after - before)
             edges.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
     return edges
+
+
+def rising_edges(times, signal, threshold):
+    return crossings(times, signal, threshold, +1)
+
+
+def falling_edges(times, signal, threshold):
+    return crossings(times, signal, threshold, -1)
 
 
 def value_at(times, signal, when):
@@ -88,6 +106,70 @@ def sample_bits(times, clk, bs, vdd, cycles):
             raise MeasurementError(f"BS at {level:.3f} V on the edge at {edge:.4e} s is no logic level")
         bits.append(1 if level > threshold else 0)
     return bits
+
+
+# TIMING
+# BS may change only within VALID_WINDOW after a falling CLK edge, which is where the comparator
+# decides. The decimator samples it on the rising edge, half a period later.
+VALID_WINDOW = 100e-9
+
+
+def record_span(times, clk, vdd, cycles):
+    """Start and end of the last `cycles` cycles: one period before the first sampled edge, to the last."""
+    edges = rising_edges(times, clk, vdd / 2)
+    if len(edges) < cycles + 1:
+        raise MeasurementError(f"only {len(edges)} rising CLK edges, {cycles + 1} needed")
+    used = edges[-cycles:]
+    period = used[0] - edges[-cycles - 1]
+    return used[0] - period, used[-1]
+
+
+def late_edges(times, clk, bs, vdd, cycles):
+    """BS crossings of vdd/2 in the record that are not within VALID_WINDOW after a falling CLK edge."""
+    threshold = vdd / 2
+    start, end = record_span(times, clk, vdd, cycles)
+    falls = falling_edges(times, clk, threshold)
+    late = 0
+    fall_index = 0
+    for edge in crossings(times, bs, threshold, 0):
+        if edge < start or edge > end:
+            continue
+        while fall_index + 1 < len(falls) and falls[fall_index + 1] <= edge:
+            fall_index += 1
+        if not falls or falls[fall_index] > edge or edge - falls[fall_index] > VALID_WINDOW:
+            late += 1
+    return late
+
+
+def decisions(times, strobe, setb, resetb, vdd, start, end):
+    """(time, decided) for each STROBE rise in [start, end], time taken to the first of SETB and RESETB falling.
+
+    A strobe that ends with neither fallen counts its whole length and is not decided, so an
+    undecided cycle is never short.
+    """
+    threshold = vdd / 2
+    rises = [edge for edge in rising_edges(times, strobe, threshold) if start <= edge <= end]
+    if not rises:
+        raise MeasurementError("no strobe in the record")
+    falls = falling_edges(times, strobe, threshold)
+    decided = sorted(falling_edges(times, setb, threshold) + falling_edges(times, resetb, threshold))
+    result = []
+    fall_index = decided_index = 0
+    for rise in rises:
+        while fall_index < len(falls) and falls[fall_index] <= rise:
+            fall_index += 1
+        while decided_index < len(decided) and decided[decided_index] < rise:
+            decided_index += 1
+        strobe_end = falls[fall_index] if fall_index < len(falls) else times[-1]
+        if decided_index < len(decided) and decided[decided_index] <= strobe_end:
+            result.append((decided[decided_index] - rise, True))
+        else:
+            result.append((strobe_end - rise, False))
+    return result
+
+
+def decision_times(times, strobe, setb, resetb, vdd, start, end):
+    return [time for time, _ in decisions(times, strobe, setb, resetb, vdd, start, end)]
 
 
 # FIGURES
@@ -145,6 +227,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Bitstream figures from a wrdata file of CLK and BS")
     parser.add_argument("figure", choices=["density", "gain"])
     parser.add_argument("--file", default="bitstream.txt")
+    parser.add_argument("--decision", help="wrdata file of STROBE, SETB and RESETB (density reads decision.txt)")
     parser.add_argument("--cycles", type=int, default=1024)
     parser.add_argument("--freq", type=float, help="tone frequency, Hz (gain)")
     parser.add_argument("--amplitude", type=float, help="differential input amplitude, V (gain)")
@@ -155,6 +238,15 @@ def main(arguments=None):
         vdd = environment_float("SIGNOFF_VDD")
         times, clk, bs = read_wrdata(os.path.join(folder, options.file))
         bits = sample_bits(times, clk, bs, vdd, options.cycles)
+        late = late_edges(times, clk, bs, vdd, options.cycles)
+        decision = options.decision
+        if decision is None and options.figure == "density":
+            decision = "decision.txt"
+        timing = None
+        if decision is not None:
+            start, end = record_span(times, clk, vdd, options.cycles)
+            strobe_times, (strobe, setb, resetb) = read_signals(os.path.join(folder, decision), 3)
+            timing = decisions(strobe_times, strobe, setb, resetb, vdd, start, end)
         if options.figure == "density":
             dc_input = environment_float("SIGNOFF_DC_INPUT")
             ones = density(bits)
@@ -167,6 +259,10 @@ def main(arguments=None):
             print(f"fundamental_ref = {amplitude:.6f}")
             print(f"gain_db = {gain_db(amplitude, options.amplitude):.4f}")
             print(f"offset_pct = {offset_pct(bits):.4f}")
+        print(f"late_edges = {late}")
+        if timing is not None:
+            print(f"decision_ns = {max(time for time, _ in timing) * 1e9:.3f}")
+            print(f"undecided = {sum(1 for _, decided in timing if not decided)}")
     except MeasurementError as error:
         print(f"bitstream: {error}", file=sys.stderr)
         return 1

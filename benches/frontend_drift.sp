@@ -53,7 +53,6 @@ XCH vdd 0 inp inn clk rstn vrefp vrefn trim3 trim2 trim1 trim0 bs channel
 
 .control
 set num_threads=1
-save xch.xfe.gp xch.xfe.gn
 
 let tau_cm_s = 0
 let tone_early = 0
@@ -61,47 +60,14 @@ let tone_late = 0
 let quiet_early = 0
 let quiet_late = 0
 
-* TRIM SEARCH
-let best_code = 0
-let best_error = 1e9
-let best_corner = 0
-let index = 0
-while index < 16
-  alterparam code = $&index
-  reset
-  ac dec 10 0.01 1e3
-  let gain = db(v(xch.feoutp) - v(xch.feoutn))
-  let points = length(gain)
-  let drop = gain - gain[points - 1]
-  let hertz = real(frequency)
-  let corner = hertz[0]
-  let k = points - 1
-  while k > 0
-    if drop[k - 1] < -3
-      let x = (-3 - drop[k - 1])/(drop[k] - drop[k - 1])
-      let corner = hertz[k - 1]*(hertz[k]/hertz[k - 1])^x
-      let k = 0
-    else
-      let k = k - 1
-    end
-  end
-  let error = abs(log10(corner/1.6))
-  if error < best_error
-    let best_error = error
-    let best_code = index
-    let best_corner = corner
-  end
-  let index = index + 1
-  destroy all
-end
-alterparam code = $&best_code
-reset
+.include trim_search.inc
 
 * COMMON-MODE TIME CONSTANT
 * Both electrodes are driven in phase, and the input common mode's high-pass corner gives the time
 * constant with which it follows the output common mode through the elements
 alterparam phase = 0
 reset
+save xch.xfe.gp xch.xfe.gn
 ac dec 20 1m 10
 let common = mag(v(xch.xfe.gp) + v(xch.xfe.gn))
 let points = length(common)
@@ -149,6 +115,7 @@ let tone_late = mean(common[last - window,last])
 destroy all
 alterparam amp = 0
 reset
+save xch.xfe.gp xch.xfe.gn
 option reltol=1e-4 abstol=1e-15
 tran 20u $&stop 0 200u
 let common = (v(xch.xfe.gp) + v(xch.xfe.gn))/2

@@ -11,7 +11,7 @@ frontend midband gain at full-scale input
 .include ../spice/integrator_ota.spice
 .include ../spice/clock_phases.spice
 .include ../spice/comparator.spice
-.param code=8
+.param code=8 tone=1 ramp=0
 .option gmin=1e-15
 
 * SUPPLY AND REFERENCES
@@ -38,8 +38,11 @@ RT1 t1d trim1 1k
 RT0 t0d trim0 1k
 
 * ELECTRODES
-VSIGP sigp 0 dc 0 ac 0.5 sin(0 2m 1k)
-VSIGN sign 0 dc 0 ac 0.5 180 sin(0 -2m 1k)
+* A 1 kHz tone at full scale, or in place of it a 250 Hz triangle at twice full scale
+VSIGP tonep 0 dc 0 ac 0.5 sin(0 {2m*tone} 1k)
+VSIGN tonen 0 dc 0 ac 0.5 180 sin(0 {-2m*tone} 1k)
+VRAMPP sigp tonep pwl(0 0 1m {4m*ramp} 3m {-4m*ramp} 5m {4m*ramp})
+VRAMPN sign tonen pwl(0 0 1m {-4m*ramp} 3m {4m*ramp} 5m {-4m*ramp})
 RSP sigp ep 10k
 RSN sign en 10k
 CEP ep inp 1n
@@ -52,63 +55,29 @@ XCH vdd 0 inp inn clk rstn vrefp vrefn trim3 trim2 trim1 trim0 bs channel
 
 .control
 set num_threads=1
+
+.include trim_search.inc
 save xch.feoutp xch.feoutn
 
-* TRIM SEARCH
-let best_code = 0
-let best_error = 1e9
-let best_corner = 0
-let index = 0
-while index < 16
-  alterparam code = $&index
-  reset
-  ac dec 10 0.01 1e3
-  let gain = db(v(xch.feoutp) - v(xch.feoutn))
-  let points = length(gain)
-  let drop = gain - gain[points - 1]
-  let hertz = real(frequency)
-  let corner = hertz[0]
-  let k = points - 1
-  while k > 0
-    if drop[k - 1] < -3
-      let x = (-3 - drop[k - 1])/(drop[k] - drop[k - 1])
-      let corner = hertz[k - 1]*(hertz[k]/hertz[k - 1])^x
-      let k = 0
-    else
-      let k = k - 1
-    end
-  end
-  let error = abs(log10(corner/1.6))
-  if error < best_error
-    let best_error = error
-    let best_code = index
-    let best_corner = corner
-  end
-  let index = index + 1
-  destroy all
-end
-alterparam code = $&best_code
+* FULL-SCALE TONE, TWO WHOLE PERIODS
+tran 1u 3m 1m 1u
+set tone_hz = 1000
+set tone_amplitude = 0.004
+.include harmonics.inc
+set gain = $&gain_db
+set hd3 = $&hd3_db
+set swing_high = $&swing_high
+set swing_low = $&swing_low
+
+* OVERDRIVEN RAMP
+alterparam tone = 0
+alterparam ramp = 1
 reset
-
-* FULL-SCALE TONE
-tran 2u 3m 1m 2u
-
-* FUNDAMENTAL OVER THE LAST TWO PERIODS
-let outp = v(xch.feoutp)
-let outn = v(xch.feoutn)
-let diff = outp - outn
-linearize diff outp outn
-let phase = 2*pi*1k*time
-let inphase = 2*mean(diff*sin(phase))
-let quadrature = 2*mean(diff*cos(phase))
-let amplitude = sqrt(inphase^2 + quadrature^2)
-let gain_db = 20*log10(amplitude/4m)
-
-* HEADROOM TO THE 0.40 TO 0.93 V WINDOW
-let high = 0.93 - max(vecmax(outp), vecmax(outn))
-let low = min(vecmin(outp), vecmin(outn)) - 0.40
-let headroom_mv = 1000*min(high, low)
-echo "gain_db = $&gain_db"
+save xch.feoutp xch.feoutn
+tran 1u 5m 3m 1u
+.include compression.inc
+echo "gain_db = $gain"
+echo "hd3_db = $hd3"
 echo "headroom_mv = $&headroom_mv"
 .endc
 .end

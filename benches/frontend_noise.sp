@@ -50,49 +50,54 @@ REN en inn 100meg noisy=0
 * CHANNEL
 XCH vdd 0 inp inn clk rstn vrefp vrefn trim3 trim2 trim1 trim0 bs channel
 
+* FRONT-END SUPPLY CURRENT
+* A second set of the channel's blocks is wired as in channel.spice, except that its front end runs from
+* its own bench supply, so the front end's current is read at its own supply pin
+VDDFE vddfe 0 {vdd}
+VREFP2 refp2 0 0.97
+RREFP2 refp2 vrefp2 50
+VREFN2 refn2 0 0.47
+RREFN2 refn2 vrefn2 50
+RSP2 0 ep2 10k noisy=0
+RSN2 0 en2 10k noisy=0
+CEP2 ep2 inp2 1n
+CEN2 en2 inn2 1n
+REP2 ep2 inp2 100meg noisy=0
+REN2 en2 inn2 100meg noisy=0
+XBIAS2 vdd 0 ibfe2 ibcmfb2 ibtrim2 ibint12 ibint22 bias
+XTRIM2 vdd 0 trim3 trim2 trim1 trim0 rstn vcm2 vres2 ibtrim2 trim_dac
+XFE2 vddfe 0 inp2 inn2 outp2 outn2 vcm2 vres2 ibfe2 ibcmfb2 frontend
+XMOD2 vdd 0 outp2 outn2 clk rstn vrefp2 vrefn2 bs2 vcm2 ibint12 ibint22 modulator
+CWFEP2 outp2 0 20f
+CWFEN2 outn2 0 20f
+CWVCM2 vcm2 0 30f
+
+* THERMOMETER
+BTEMP celsius 0 v = temper
+
 .control
 set num_threads=1
-save xch.feoutp xch.feoutn
 
-* TRIM SEARCH
-let best_code = 0
-let best_error = 1e9
-let best_corner = 0
-let index = 0
-while index < 16
-  alterparam code = $&index
-  reset
-  ac dec 10 0.01 1e3
-  let gain = db(v(xch.feoutp) - v(xch.feoutn))
-  let points = length(gain)
-  let drop = gain - gain[points - 1]
-  let hertz = real(frequency)
-  let corner = hertz[0]
-  let k = points - 1
-  while k > 0
-    if drop[k - 1] < -3
-      let x = (-3 - drop[k - 1])/(drop[k] - drop[k - 1])
-      let corner = hertz[k - 1]*(hertz[k]/hertz[k - 1])^x
-      let k = 0
-    else
-      let k = k - 1
-    end
-  end
-  let error = abs(log10(corner/1.6))
-  if error < best_error
-    let best_error = error
-    let best_code = index
-    let best_corner = corner
-  end
-  let index = index + 1
-  destroy all
-end
-alterparam code = $&best_code
-reset
+.include trim_search.inc
 
-noise v(xch.feoutp, xch.feoutn) VSIGP dec 20 10 5k 1
-setplot noise2
-let vin_uvrms = 1e6*inoise_total
-echo "vin_uvrms = $&vin_uvrms"
+* CURRENT AND TEMPERATURE
+op
+let current = -1e6*i(VDDFE)
+set supply_ua = $&current
+let degrees = v(celsius)
+set celsius = $&degrees
+
+* INPUT NOISE
+* The noise run must have no save list, or ngspice keeps none of its vectors.
+* The sweep starts at 5 kHz over 10^2.7 so that its last point falls on 5 kHz. The 0.024 Hz it takes
+* below 10 Hz adds less than 0.1 %.
+noise v(xch.feoutp, xch.feoutn) VSIGP dec 20 9.976312 5.0001k 1
+.include noise_figures.inc
+echo "vin_uvrms = $vin_uvrms"
+echo "vin_density_10_nv = $density_10"
+echo "vin_density_100_nv = $density_100"
+echo "vin_density_1k_nv = $density_1k"
+echo "fe_idd_ua = $supply_ua"
+echo "nef = $nef"
 .endc
 .end

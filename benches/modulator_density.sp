@@ -6,6 +6,9 @@ modulator bitstream density at a DC input
 .include ../spice/comparator.spice
 .include ../spice/bias.spice
 
+* Gear integration, because the trapezoidal rule rings from step to step on the switched
+* capacitors at the 20 ns step and moves each sample by about 0.7 mV
+.option method=gear klu
 .param dc_input=0.2
 .param period=1.5625u
 .param settle_cycles=8
@@ -49,6 +52,7 @@ RTR vdd ib_trim 100k
 .control
 set num_threads=1
 save v(clk) v(bs) v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
++ v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
 tran 5n $&tstop 0 20n
 let sumcm = (v(xmod.xint1.sump)+v(xmod.xint1.sumn))/2
 let y1 = v(xmod.y1p)-v(xmod.y1n)
@@ -59,5 +63,6 @@ meas tran sum_cm_v avg sumcm from=$&tstart to=$&tstop
 meas tran int1_swing_v max y1abs from=$&tstart to=$&tstop
 meas tran int2_swing_v max y2abs from=$&tstart to=$&tstop
 wrdata bitstream.txt v(clk) v(bs)
+wrdata decision.txt v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
 .endc
 .end

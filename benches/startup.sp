@@ -1,4 +1,4 @@
-bias start-up on a slow supply ramp
+bias start-up on a supply step, a 100 us ramp and a 10 ms ramp
 .include ../spice/bias.spice
 
 .param ramp=100u
@@ -24,27 +24,26 @@ XLINT2 ib_int2 ib_int2 sint2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58
 
 .control
 set num_threads=1
-save vdd i(VSUP) i(VMFE) i(VMCMFB) i(VMTRIM) i(VMINT1) i(VMINT2) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xs6.msky130_fd_pr__nfet_01v8[id]
-tran 0.1u 400u 0 0.1u
+set worst_time_us = -1
+set worst_iref_ua = 1e9
 
-* SETTLING AFTER THE RAMP
-let iref = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
-let final = iref[length(iref) - 1]
-let error = abs(iref - final) / final
-let outside = time * (error gt 0.01)
-let last_outside = vecmax(outside)
-let supply = v(vdd)
-let supply_final = supply[length(supply) - 1]
-let supply_good = vecmin(time + (supply lt 0.9 * supply_final))
-let late = (last_outside - supply_good) * (last_outside gt supply_good)
-let time_us = abs(late) * 1e6
-let iref_ua = final * 1e6
-let start_v = vecmin(supply + 10 * (iref lt 0.5 * final))
-echo "time_us = $&time_us"
-echo "iref_ua = $&iref_ua"
+* STEP, 100 US RAMP, 10 MS RAMP
+foreach edge 1u 100u 10m
+  alterparam ramp = $edge
+  reset
+  save vdd i(VSUP) i(VMFE) i(VMCMFB) i(VMTRIM) i(VMINT1) i(VMINT2) @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xs6.msky130_fd_pr__nfet_01v8[id]
+  let stop = $edge + 300u
+  tran 0.1u $&stop 0 1u
+  let supply = v(vdd)
+  let iref = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id]
+  .include settling.inc
+end
+echo "time_us = $worst_time_us"
+echo "iref_ua = $worst_iref_ua"
+
+* CURRENTS AT THE END OF THE SLOW RAMP
+let start_v = vecmin(supply + 10*(iref lt 0.5*final))
 echo "start_v = $&start_v"
-
-* CURRENTS AT THE END
 let last = length(iref) - 1
 let supply_total = -i(VSUP)
 let fe = i(VMFE)
@@ -53,13 +52,13 @@ let trim = i(VMTRIM)
 let int1 = i(VMINT1)
 let int2 = i(VMINT2)
 let leak = @m.xbias.xs6.msky130_fd_pr__nfet_01v8[id]
-let ib_fe_ua = fe[last] * 1e6
-let ib_cmfb_ua = cmfb[last] * 1e6
-let ib_trim_ua = trim[last] * 1e6
-let ib_int1_ua = int1[last] * 1e6
-let ib_int2_ua = int2[last] * 1e6
-let own_ua = supply_total[last] * 1e6 - ib_fe_ua - ib_cmfb_ua - ib_trim_ua - ib_int1_ua - ib_int2_ua
-let startup_na = leak[last] * 1e9
+let ib_fe_ua = fe[last]*1e6
+let ib_cmfb_ua = cmfb[last]*1e6
+let ib_trim_ua = trim[last]*1e6
+let ib_int1_ua = int1[last]*1e6
+let ib_int2_ua = int2[last]*1e6
+let own_ua = supply_total[last]*1e6 - ib_fe_ua - ib_cmfb_ua - ib_trim_ua - ib_int1_ua - ib_int2_ua
+let startup_na = leak[last]*1e9
 echo "own_ua = $&own_ua"
 echo "startup_na = $&startup_na"
 echo "ib_fe_ua = $&ib_fe_ua"

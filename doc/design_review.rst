@@ -4,9 +4,11 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the
 specification and the plan. The first review worked by hand calculation and
 short difference-equation models of the loop, and the plan was fixed from its
-findings. The second review read the fixed plan and found three more cases. The
-table keeps each failing case, how serious it was, what was done, and the row or
-run that now covers it.
+findings. The second review read the fixed plan and found three more cases. A
+third review read the remaining plan and the first landing, with a model of the
+loop, short front-end runs and 4,096-cycle transistor records, and its findings
+follow the first two. The table keeps each failing case, how serious it was,
+what was done, and the row or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -84,12 +86,78 @@ run that now covers it.
    * - Nothing checks layout matching after extraction, so an AABB/AABB input
        pair passes DRC, LVS and every row
      - serious
-     - The layout, when drawn, gets a measurement of the input-pair centroid
-       offset and of the extracted Cin and Cf mismatch, and the layout fault is
-       aimed at it
-     - Not built yet; listed in ``signoff/pending``
+     - ``frontend_matching`` reads the centroids of the input pair, Cin and Cf
+       from the drawn GDS and the side-to-side Cin/Cf ratio from the extracted
+       netlist; the planted AABB/AABB input pair is aimed at it
+     - ``matching_centroid`` and ``matching_ratio`` rows in
+       ``signoff/frontend.toml``, and the ``input_pair_aabb`` fault
    * - After power-up the OTA gates need minutes to reach VCM through
        pseudo-resistors at 50 fA
      - serious
      - While RSTN is low the pseudo-resistor gates are driven strongly on
      - ``frontend_powerup`` bench, a row of the project's own
+   * - The model cannot meet the agreement row with the planned parameters:
+       0.5 % of full scale is about 2 counts in 1,024, and at ss_cold the
+       transistor counts lie 1 to 2 counts from an ideal loop
+     - serious
+     - The model takes integrator 1's input gain, its charge for each DAC
+       polarity and its offset from runs of the modulator as wired, copies the
+       reset release and counts the same 1,024 decisions
+     - ``model_agreement`` row; the model is not built yet and the row stands
+       in ``signoff/pending``
+   * - The planted model fault would not reach the model, which took its
+       parameters from a bench's own integrator instance
+     - serious
+     - The model reads its parameters from runs of the modulator level as
+       wired, and the planted slip is integrator 1's Ci at half size
+     - A ``[[fault]]`` on the ``sndr`` row; not built yet, listed in
+       ``signoff/pending``
+   * - The 12-bit word wraps to code 0 at positive full scale (94 or more ones
+       give 32768, which rounds to 4096)
+     - serious
+     - The rounded word saturates at 4095, and the bench's reference does the
+       same
+     - Decimator bench with all ones, all zeros and an overload step; not built
+       yet, listed in ``signoff/pending``
+   * - Each Cf tap carries a MIM bottom plate, an element well and a route,
+       about 11 to 14 fF against 2 fF estimated, which raises the gain by about
+       0.5 dB
+     - serious
+     - The schematic carried 12 to 14 fF tap estimates before drawing; the
+       drawn front end is simulated from its extraction, and Cin is 22 units,
+       an even count for the common centroid, chosen against the drawn taps
+     - ``gain``, ``chain`` and ``matching_ratio`` on the extracted front end
+   * - CI did not fit its aim: 148 to 242 CPU minutes at 5.3 CPU minutes for a
+       1,024-cycle run, before the agreement runs, extraction and flow
+     - serious
+     - The 1,024-cycle run was brought down, ``signoff/frontend.toml`` runs
+       beside ``signoff/channel.toml``, and ``.ci/run`` prints its own wall and
+       CPU time
+     - The cost table in the README, from the CI run that made the results
+   * - The front end compresses at full scale at ff and 70 C (third harmonic
+       -33 to -43 dB) while the gain row, which reads the fundamental, passes
+     - serious
+     - ``frontend_gain`` prints ``hd3_db`` and the margin to where the output
+       compresses; bias and sizing could not reach -50 dB without failing the
+       noise row, and a two-stage OTA waits for its own review
+     - ``fe_hd3`` row of the project's own at 0 and 70 C and 1.62 and 1.98 V at
+       every corner; unmet and listed in ``signoff/pending`` with its figure
+   * - The modulator does not reach its SNDR on transistors (31.6 dB against
+       67.6 dB for an ideal loop), because the comparator evaluated through P2
+       on a moving input and BS changed at the sampling edge
+     - serious
+     - The comparator decides on integrator 2's held output within P1 and is
+       back in precharge before P2; the SR latch holds the decision through the
+       DAC phase, so the DAC switches break before make and BS is still at the
+       rising edge
+     - ``make sndr`` (4,096-cycle records at tt and ss_cold, in the datasheet),
+       and the ``late_edges`` rows on ``chain`` and ``modulator_density``
+   * - Start-up was tried on one supply ramp only
+     - minor
+     - ``startup`` also runs a 1 us edge and a 10 ms ramp and prints the worst
+     - ``startup_time`` and ``startup_current`` rows
+   * - The trim search was copied into six decks
+     - minor
+     - One file, ``benches/trim_search.inc``, is included inside each deck's
+       control block
+     - Every front-end bench and ``chain``

@@ -1,8 +1,8 @@
 .subckt frontend VDD VSS INP INN OUTP OUTN VCM VRES IB_FE IB_CMFB
 
 * INPUT CAPACITORS
-XCIP GP INP sky130_fd_pr__cap_mim_m3_1 w=73.2 l=73.2      $ 105 units of the feedback cell, for the loop gain at 1 kHz
-XCIN GN INN sky130_fd_pr__cap_mim_m3_1 w=73.2 l=73.2
+XCIP GP INP sky130_fd_pr__cap_mim_m3_1 w=14.15 l=14.15 m=22     $ 22 feedback units, gain near 40 dB with the drawn tap loads, even for a common centroid
+XCIN GN INN sky130_fd_pr__cap_mim_m3_1 w=14.15 l=14.15 m=22
 
 * FEEDBACK
 * Cf is four equal capacitors in series with every node of the element chain on a tap
@@ -36,16 +36,4 @@ XCMFB VDD VSS OUTP OUTN VCM VCTRL IB_CMFB frontend_cmfb
 XCLP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43        $ 3.75 pF, with integrator 1 about 4 pF a side
 XCLN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
-* WIRE LOADS
-CWGP GP VSS 10f      $ amplifier input, estimate
-CWGN GN VSS 10f
-CWOP OUTP VSS 20f    $ output bus inside the core, estimate
-CWON OUTN VSS 20f
-CWRES VRES VSS 10f   $ trim line, estimate
-CWRP RP VSS 2f       $ element taps, estimate
-CWRN RN VSS 2f
-CWMP1 MP1 VSS 2f
-CWMP2 MP2 VSS 2f
-CWMN1 MN1 VSS 2f
-CWMN2 MN2 VSS 2f
 .ends frontend

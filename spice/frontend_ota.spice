@@ -33,7 +33,4 @@ XM6 OUTP VBNC LP VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 XM7 LN VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2     $ 0.25 V overdrive, 100 um2 for flicker
 XM8 LP VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
 
-* WIRE LOADS
-CW1 VS VSS 20f     $ tail node, estimate
-CW2 VCTRL VSS 10f  $ load gate line, estimate
 .ends frontend_ota

@@ -64,6 +64,10 @@ def source_text(row, status):
         return "model"
     if figure.startswith(("decimator.", "flow.")):
         return "logic"
+    if figure.startswith("frontend_matching."):
+        return "extracted layout"
+    if figure.startswith(("chain.", "frontend_")):
+        return "extracted front end, schematic elsewhere"
     return "schematic"
 
 
@@ -106,7 +110,7 @@ def table(rows, items, run_name, pending):
     return "\n".join(lines)
 
 
-def corner_table(values_path, rows, run_name):
+def corner_table(values_path, rows):
     """Each row's figure at each corner, and its range over mismatch samples, from spec/values.csv."""
     if not os.path.isfile(values_path):
         raise TableError(f"no values at {values_path}")
@@ -135,7 +139,7 @@ def corner_table(values_path, rows, run_name):
             cells.append(f"{min(values):.4g}" if len(values) == 1 else
                          f"{min(values):.4g} to {max(values):.4g}" if values else "")
         lines.append(f"| {row['name']} | {' | '.join(cells)} | | {row.get('unit', '')} |")
-    return f"Figures from the schematic, run: {run_name}.\n\n" + "\n".join(lines)
+    return "\n".join(lines)
 
 
 def replace_block(text, block, begin=BEGIN, end=END):
@@ -147,20 +151,27 @@ def replace_block(text, block, begin=BEGIN, end=END):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Write the README's results table from a signoff report")
-    parser.add_argument("--config", default="signoff/channel.toml")
-    parser.add_argument("--report", default="build/signoff/channel/report.json")
+    parser = argparse.ArgumentParser(description="Write the README's results table from signoff reports")
+    parser.add_argument("--configs", nargs="+", default=["signoff/channel.toml", "signoff/frontend.toml"])
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--values", default="build/signoff/channel/spec/values.csv")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
-    parser.add_argument("--run", required=True, help="name of the run that made the report")
+    parser.add_argument("--run", required=True, help="name of the run that made the reports")
     options = parser.parse_args(arguments)
     try:
-        rows = load_rows(options.config)
-        report, items = load_report(options.report)
-        block = f"Verdict of that run: {report.get('verdict', 'unknown')}.\n\n" + table(rows, items, options.run,
-                                                                                    open_rows(options.pending, "channel"))
+        verdicts, blocks, corner_blocks = [], [], []
+        for config in options.configs:
+            name = os.path.splitext(os.path.basename(config))[0]
+            folder = os.path.join("build", "signoff", name)
+            rows = load_rows(config)
+            report, items = load_report(os.path.join(folder, "report.json"))
+            verdicts.append(f"{name} {report.get('verdict', 'unknown')}")
+            blocks.append(table(rows, items, options.run, open_rows(options.pending, name)))
+            corner_blocks.append(corner_table(os.path.join(folder, "spec", "values.csv"), rows))
+        block = f"Verdicts of that run: {', '.join(verdicts)}.\n\n" + "\n".join(
+            [blocks[0]] + [text.split("\n", 2)[2] for text in blocks[1:]])
+        corners = f"Figures from run: {options.run}.\n\n" + "\n".join(
+            [corner_blocks[0]] + [text.split("\n", 2)[2] for text in corner_blocks[1:]])
         with open(options.readme) as handle:
             text = handle.read()
         with open(options.readme, "w") as handle:
@@ -168,7 +179,7 @@ def main(arguments=None):
         with open(options.datasheet) as handle:
             text = handle.read()
         with open(options.datasheet, "w") as handle:
-            handle.write(replace_block(text, corner_table(options.values, rows, options.run)))
+            handle.write(replace_block(text, corners))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

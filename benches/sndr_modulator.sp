@@ -1,0 +1,59 @@
+modulator SNDR with a -3 dBFS tone over 4,096 cycles
+.include ../spice/modulator.spice
+.include ../spice/integrator.spice
+.include ../spice/integrator_ota.spice
+.include ../spice/clock_phases.spice
+.include ../spice/comparator.spice
+.include ../spice/bias.spice
+
+* Gear integration, because the trapezoidal rule rings from step to step on the switched
+* capacitors at the 20 ns step and moves each sample by about 0.7 mV
+.option method=gear klu
+.param amplitude=0.2832
+.param frequency=1093.75
+.param period=1.5625u
+.param settle_cycles=8
+.param cycles=4098
+.param vcm=0.72
+.csparam tstop={(settle_cycles+cycles+0.75)*period}
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+VRP refp 0 0.97
+RRP refp vrefp 50
+VRN refn 0 0.47
+RRN refn vrefn 50
+
+* CLOCK AND RESET
+VCLK clk0 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+RCLK clk0 clk 1k
+VRST rst0 0 pwl(0 0 {settle_cycles*period} 0 {settle_cycles*period+1n} {vdd})
+RRST rst0 rstn 1k
+
+* INPUT
+* 7 periods in 4,096 cycles, through 10 kohm and 4 pF a side as in the density bench
+VINP inp0 0 sin({vcm} {amplitude/2} {frequency})
+VINN inn0 0 sin({vcm} {-amplitude/2} {frequency})
+RINP inp0 inp 10k
+RINN inn0 inn 10k
+CINP inp 0 4p
+CINN inn 0 4p
+
+* DEVICES UNDER TEST
+XBIAS vdd 0 ib_fe ib_cmfb ib_trim ib_int1 ib_int2 bias
+XMOD vdd 0 inp inn clk rstn vrefp vrefn bs vcm ib_int1 ib_int2 modulator
+
+* LOADS
+XDEC bs 0 0 vdd vdd bsq sky130_fd_sc_hd__inv_1     $ input gate of the decimator
+RFE vdd ib_fe 100k
+RCM vdd ib_cmfb 100k
+RTR vdd ib_trim 100k
+
+.control
+set num_threads=1
+save v(clk) v(bs) v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
+tran 5n $&tstop 0 20n
+wrdata bitstream.txt v(clk) v(bs)
+wrdata decision.txt v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
+.endc
+.end

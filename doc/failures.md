@@ -18,6 +18,25 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Input drift of 73 to 87 mV under a sustained full-scale tone.** With the corrected bench the first circuit drifted 87.1, 81.1 and 73.1 mV at tt, ss_cold and ff_hot. Two causes were found. Each element mid node had only a few fF to ground and lagged the 1 kHz swing by milliseconds, so the device on the output side saw the whole swing and rectified it. The gate follower's body at VSS gave it a gain of 0.84, so the element's VSG swung with the signal. Cf is now four 400 fF capacitors in series with every node of the element chain on a tap, and each follower has its body at its source in its own deep n-well (gain 0.983). Drift is now 3.66, 5.47 and -7.89 mV. Runs: frontend_drift at the three corners, and 2 s exploratory runs at ff_hot.
 - **Tolerance noise in the drift difference.** With ngspice's default tolerances the slope of the tone-minus-silence difference jumped between windows (20.5 mV at tt and 0.10 mV at ff_hot in one cut) because fA-level current errors integrate on the 10.8 pF input node. The drift deck sets reltol=1e-4 and abstol=1e-15. Run: frontend_drift at tt and ff_hot.
 
+- **Full-scale compression at 70 C and 1.62 V, open.** frontend_gain's new hd3_db read -30.1 dB at ff, 70 C, 1.62 V, -38.9 dB at ff, 70 C, 1.98 V and -42.5 dB at tt, 70 C, 1.62 V, against the project's row of -50 dB. The input common mode equals the output common mode, so the room above the positive full-scale peak is VSG(input) less 0.2 V, about 0.23 V at ff and 70 C, and the input device and the PMOS cascode share it. Three attempts are recorded. Sizing the cascode (up to 160/8) and its shift device XMLS (1 to 10 um), and the tail, gave no point below -40 dB there. A lower input W/L raises VSG but moves the pair toward moderate inversion, and the NMOS load noise then dominates: 24/4 gave -42.5 dB at 8.5 uVrms and 12/8 gave -53 dB at 15 uVrms, against the noise limit of 7 uVrms, and twice the OTA current did not close the gap. A two-stage OTA (this telescopic stage, then an NMOS common-source stage with Miller compensation) gave -79 to -82 dB at the three worst points with 6.24 uVrms, but its common-mode loop through both stages had 10 degrees of margin and a 70 mV offset at ff. It changes the specified topology, so it waits for a design review. The row fe_hd3 stays in signoff/pending with its best figure. Runs: frontend_gain at the twelve supply and temperature points of each corner, schematic, and sweeps outside CI.
+- **Noise band ended at 4.47 kHz.** `.noise dec 20 10 5k` stops at the last grid point below 5 kHz, so vin_uvrms read about 5 % low on white noise. The sweep now starts at 5 kHz / 10^2.7 so that its last point is 5 kHz. Runs: tests/cases/noise_figures.sp and frontend_noise at tt.
+- **`reset` clears the save list.** Saves placed before the trim search never applied, so later transients saved every node, and a save list left active before `.noise` voided it. Saves now follow each `reset`, and the noise run has no save list. Runs: startup and frontend_noise at tt.
+- **Tap loads raise input drift.** With 12 to 14 fF on the Cf taps, drift at ss_cold went from 5.06 to 8.97 mV, because the taps no longer split the swing into equal quarters. Run: frontend_drift at ss_cold with and without the loads.
+- **Third-harmonic floor of -66 dB.** `linearize` keeps both ends of the window, and the repeated sample leaked the fundamental into the third-harmonic bin. The last sample is now dropped. Run: frontend_gain at ss_cold.
+- **Odd Cin unit count.** Cin was first written as 25 units, which cannot be placed about a common centroid, and the centroid offset came out at 2.12 um against 0.1 um. Cin is now 22 units. The drawn tap loads (32 to 55 fF from the extraction, against the 12 to 14 fF estimated) raise the gain, so 22 units give 40.2 to 40.4 dB on the extracted front end. Runs: frontend_matching and frontend_gain on the extracted front end.
+
+## Front-end layout
+
+- **GP shorted to GN.** LVS found one net for GP and GN, because they shared a routing track in the input-pair channel where their wires overlapped. The script now shares a track only between nets whose spans do not overlap, and stops if they do. Run: signoff run on a scratch front-end configuration.
+- **Ports reported as unconnected.** Nets used by a single row got zero-length risers, and their labels fell off the metal. Port risers now extend 2 um and carry the label.
+- **Metal-1 spacing at short gates.** Via landings beside the 0.5 um reset gate broke metal-1 spacing. The landings are now narrow in x.
+- **Latch-up rule LU.3.** Cascode fingers 15 um tall put p-diffusion more than 15 um from a tap. Finger width is capped by adding fingers.
+- **Via3 under a via4.** Magic flagged via3.1 where a via4 landed over the load capacitor's via3 field. The riser now lands on a tab beside the plate.
+- **Side-to-side ratio mismatch of 2.0 %.** The GP riser ran about 150 um beside the OUTN riser and added about 9 fF to Cf. GP now leaves through the centre gap, the GP and GN straps moved to the outer rows, and a VDD track now shields the top of every routing channel. The mismatch fell to 0.65, 0.42 and then 0.12 to 0.20 % (limit 0.5 %). Runs: frontend_matching on the extracted front end.
+- **Floating dummy capacitors.** The dummy MIM columns had no DC path, the operating point failed, and the extracted front end gave -1.8 dB of gain. The dummies are tied to INP and INN. Run: frontend_gain at tt on the extracted front end.
+- **Matching measurement read ngspice's printout.** It took the TEMP and TNOM lines for capacitor values and stopped with "no MIM capacitance". The netlist parsing is now strict.
+- **Planted front-end fault no longer reached the simulation.** The old fault swapped the CMFB sense drains in spice/frontend_cmfb.spice, but the benches now simulate the netlist extracted from the drawn front end, so a schematic slip there only breaks LVS. The circuit fault is now the trim DAC's step resistor at a tenth of its length in spice/trim_dac.spice, still simulated from its schematic: the trimmed corner reads 58 Hz at tt. Run: frontend_highpass at tt on a patched copy.
+
 ## Modulator
 
 - **Cascode branch current of 71 nA** gave a low non-dominant pole and about -160 degrees at unity gain with unity feedback, from the same narrow-width mirror error as above. Fixed with the same unit devices. Run: integrator OTA open-loop deck at tt.
@@ -29,6 +48,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Start-up left on at ff_hot.** A single hvt pull-up gave 245 nA, more than the pull-down could sink, and the start-up device kept 124 nA flowing into the core (0.97 uA instead of about 0.64 uA). A stack of four pfet_01v8 (0.42/20) gated from the mirror reference, with a pull-down copied from M1, leaves 40.6 nA at ff_hot. Run: startup at ff_hot.
 - **Late start at ss_cold.** With the hvt stack the core started only at about 104 us. A regular-threshold stack starts it at 1.50 V of supply. Run: startup at ss_cold.
 - **Bias current followed the supply at 14.7 %/V.** Drain-induced barrier lowering in the L = 2 um core devices. L = 4 um brings it to 6.6 %/V. Run: a line-regulation deck at tt and ss_cold.
+- **Settling time counted the ramp.** With a 10 ms supply ramp, time from 90 % of the supply counted about 1 ms of ramp as settling. The start-up bench now counts from the supply within 1 % of its final value, and runs a 1 us edge, a 100 us ramp and a 10 ms ramp. The 1 us edge is the slowest case at every corner. Run: startup at the three corners.
+- **Start-up stack outside its model check.** A plain ngspice run at ss and 0 C stops with "Pclm is not positive" on the start-up stack's pfet_01v8 0.42/20 (xbias.xs5). signoff's start-up file sets ng_nomodcheck, so that device runs outside its model check at ss_cold. Run: a copy of an ss_cold deck run by hand.
 - **Comparator favoured its last decision.** Decisions at +-1 mV came out wrong 3 times in 8 at tt because the SR latch's NAND inputs loaded the two latch nodes unequally, depending on the held state. Two inverters on each latch node now buffer the SR latch, with no wrong decision at any corner. Run: a comparator deck at tt, ss_cold and ff_hot.
 
 ## Channel
