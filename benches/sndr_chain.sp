@@ -37,6 +37,13 @@ RCLK clkd clk 1k
 VRSTN rstnd 0 pwl(0 {search*vdd} {reset_cycles*period} {search*vdd} {reset_cycles*period+1n} {vdd})
 RRSTN rstnd rstn 1k
 
+* STROBE BREAKPOINTS
+* Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
+* With the 20 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* holds the latch balanced through the whole strobe, which no real latch does.
+VBRK brk 0 pwl(0 0 0.5n 1 0.75n 0 1.0n 1 1.25n 0 1.5n 1 1.75n 0 2.0n 1 2.5n 0 3.0n 1 3.5n 0 4.0n 1 5.0n 0 6.0n 1 {period} 0) r=0 td={period}
+RBRK brk 0 1meg
+
 * TRIM CODE
 VT3 t3d 0 {vdd*floor(code/8)}
 VT2 t2d 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -67,7 +74,6 @@ XDEC clk bs 0 0 vddd vddd bsq sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 
-save xch.feoutp xch.feoutn
 .include trim_search.inc
 echo "trim_code = $&best_code"
 

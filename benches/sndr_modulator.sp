@@ -30,6 +30,13 @@ RCLK clk0 clk 1k
 VRST rst0 0 pwl(0 0 {settle_cycles*period} 0 {settle_cycles*period+1n} {vdd})
 RRST rst0 rstn 1k
 
+* STROBE BREAKPOINTS
+* Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
+* With the 20 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* holds the latch balanced through the whole strobe, which no real latch does.
+VBRK brk 0 pwl(0 0 0.5n 1 0.75n 0 1.0n 1 1.25n 0 1.5n 1 1.75n 0 2.0n 1 2.5n 0 3.0n 1 3.5n 0 4.0n 1 5.0n 0 6.0n 1 {period} 0) r=0 td={period}
+RBRK brk 0 1meg
+
 * INPUT
 * 7 periods in 4,096 cycles, through 10 kohm and 4 pF a side as in the density bench
 VINP inp0 0 sin({vcm} {amplitude/2} {frequency})

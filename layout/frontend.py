@@ -553,7 +553,7 @@ class Array:
         # lines would meet, so each has its own heights there.
         gap = {row: (self.y(row) + self.y(row + 1)) / 2 for row in range(COLUMNS - 1)}
         for side in ("P", "N"):
-            gate, first, middle, second, output = FEEDBACK_NETS[side]
+            _, first, middle, second, output = FEEDBACK_NETS[side]
 
             # FIRST TAP
             tab_x, tab_y = self.tabs[first]

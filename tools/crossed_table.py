@@ -92,13 +92,17 @@ def crossing_table(rows, corners, values, run_name):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write the crossed-corner table from a signoff sim run")
     parser.add_argument("--config", default="crossed/crossed.toml")
-    parser.add_argument("--values", default="build/crossed/spec/values.csv")
+    parser.add_argument("--values", nargs="+", default=["build/crossed/spec/values.csv"])
     parser.add_argument("--document", default="doc/crossed_corners.md")
     parser.add_argument("--run", required=True, help="name of the run that made the values")
     options = parser.parse_args(arguments)
     try:
         rows = load_rows(options.config)
-        block = crossing_table(rows, load_corners(options.config), load_values(options.values), options.run)
+        values = {}
+        for path in options.values:
+            for key, found in load_values(path).items():
+                values.setdefault(key, {}).update(found)
+        block = crossing_table(rows, load_corners(options.config), values, options.run)
         with open(options.document) as handle:
             text = handle.read()
         with open(options.document, "w") as handle:

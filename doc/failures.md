@@ -39,6 +39,14 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 
 ## Modulator
 
+- **Comparator decided during P2, and BS changed at the sampling edge.** A 4,096-cycle record at tt with a -3 dBFS tone gave 31.6 dB of SNDR against 67.6 dB for an ideal loop. STROBE rose with P2D at the falling clock edge, so the StrongARM regenerated while integrator 2's output moved, the DAC switches followed the old decision and then swapped, and in about 10 of 4,096 cycles the decision reversed at the rising edge where BS is sampled. P1 (sampling) is now the CLK-low half and P2 (integrating, DAC) the CLK-high half, STROBE is P1 gated by reset, and the SR latch holds the decision through P2, so BS changes 1 to 4 ns after the falling edge. The first run of the fixed clocking gave 69.7 dB at tt. Run: sndr_modulator at tt.
+- **P2 overlapped the PMOS half of the sampling switches.** P2 waited for P1D only, so it could turn on while P1DB still held the PMOS sampling switches on, which breaks bottom-plate sampling. P2 now waits for a copy of P1D taken after P1DB. Run: 64-cycle diagnostic runs at tt.
+- **Trapezoidal rule rang at the 20 ns step.** The sampled bottom plate sat 0.7 mV off the input until the end of P1, alternating from step to step. The modulator decks use Gear integration. Run: a 64-cycle diagnostic run at tt.
+- **Balanced latch set and reset at once at ss_cold.** With the 20 ns step, Gear integration holds the StrongARM at its balanced point (0.77 V at ss_cold) for a whole strobe when the input is within about 3 mV, which a comparator deck at 0.05 ns steps does not do (it decides at 10 uV). The balanced latch pulled SETB and RESETB low together, giving Q = QB = 1. The latch-node buffers now have a low threshold (long PMOS), so a balanced latch sets and resets nothing and the SR latch keeps its state. Run: sndr_modulator at ss_cold.
+- **SR latch flipped at the rising edge.** At tt (2,557 us) and ss_cold (3,889.8 us) the decision changed as the strobe ended. Set and reset are now gated by the strobe, the latch runs on a clock two inverters behind it, and inverters drive Q and QB for the DAC gates, which removed the flips from both 4,096-cycle records. Runs: sndr_modulator at tt and ss_cold.
+- **`.option bypass=1` distorted the record.** It cut device evaluation by a third but lowered the tone by 0.3 to 0.6 % and took tt from 69.9 to 65.8 dB. It is not used. Run: sndr_modulator at tt.
+- **ss_cold SNDR 4.5 dB below the ideal loop.** The record at ss_cold gives 65.8 dB (third harmonic -67.8 dBc) against 70.3 dB ideal. Integrator 2's summing node is still 1.5 mV off at the end of P2 in 64-cycle runs, which is the main suspect, but an estimate gives it too little weight in band to explain the third harmonic. Open, and above the 60 dB the record must reach. Run: sndr_modulator at ss_cold.
+
 - **Cascode branch current of 71 nA** gave a low non-dominant pole and about -160 degrees at unity gain with unity feedback, from the same narrow-width mirror error as above. Fixed with the same unit devices. Run: integrator OTA open-loop deck at tt.
 - **DC gain 58.7 dB at ss_cold.** The sinks had only 0.11 V across them and the cascodes were short. A sink diode 8 um long and cascodes of W = 8, L = 2 give 65.8 dB. Run: integrator OTA open-loop deck at ss_cold.
 - **No operating point in the stability bench.** The summing nodes and the CMFB node connect only to capacitors when the phases are held. The bench gives them DC paths through very large inductors and sets the CMFB level from the replica after an operating point, which puts integrator 1's output common mode at 0.709 V at ss_cold. Run: modulator_stability at ss_cold.
