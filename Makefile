@@ -1,6 +1,8 @@
 CONFIG := signoff/channel.toml
 CORNER ?= tt
 PYTHON ?= python3
+# At most six simulations at once: with every core busy each run takes up to half as long again in CPU time
+JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 6 ]; then echo 6; else echo $$cores; fi)
 
 .PHONY: all sim test unit check signoff bench crossed results plots clean
 
@@ -21,8 +23,8 @@ test: unit
 # Both configurations at once, each with its own log; either failing fails the target
 check:
 	@mkdir -p build/logs
-	@signoff run signoff/frontend.toml -j 2 > build/logs/frontend.log 2>&1 & frontend=$$!; \
-	signoff run signoff/channel.toml > build/logs/channel.log 2>&1; channel=$$?; \
+	@signoff run signoff/frontend.toml -j 1 > build/logs/frontend.log 2>&1 & frontend=$$!; \
+	signoff run signoff/channel.toml -j $(JOBS) > build/logs/channel.log 2>&1; channel=$$?; \
 	wait $$frontend; front_status=$$?; \
 	echo "== signoff run signoff/frontend.toml"; cat build/logs/frontend.log; \
 	echo "== signoff run signoff/channel.toml"; cat build/logs/channel.log; \

@@ -38,12 +38,12 @@ RT1 t1d trim1 1k
 RT0 t0d trim0 1k
 
 * ELECTRODES
-* A 1 kHz tone at full scale, or in place of it a 250 Hz triangle at three times full scale, which
+* A 1 kHz tone at full scale, or in place of it a 500 Hz triangle at three times full scale, which
 * compresses the output at every corner and supply
 VSIGP tonep 0 dc 0 ac 0.5 sin(0 {2m*tone} 1k)
 VSIGN tonen 0 dc 0 ac 0.5 180 sin(0 {-2m*tone} 1k)
-VRAMPP sigp tonep pwl(0 0 1m {6m*ramp} 3m {-6m*ramp} 5m {6m*ramp})
-VRAMPN sign tonen pwl(0 0 1m {-6m*ramp} 3m {6m*ramp} 5m {-6m*ramp})
+VRAMPP sigp tonep pwl(0 0 0.5m {6m*ramp} 1.5m {-6m*ramp} 2.5m {6m*ramp})
+VRAMPN sign tonen pwl(0 0 0.5m {-6m*ramp} 1.5m {6m*ramp} 2.5m {-6m*ramp})
 RSP sigp ep 10k
 RSN sign en 10k
 CEP ep inp 1n
@@ -75,7 +75,7 @@ alterparam tone = 0
 alterparam ramp = 1
 reset
 save xch.feoutp xch.feoutn
-tran 1u 5m 3m 1u
+tran 1u 2.5m 1.5m 1u
 .include compression.inc
 echo "gain_db = $gain"
 echo "hd3_db = $hd3"

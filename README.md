@@ -1,6 +1,6 @@
 # anadem-channel
 
-anadem-channel is one neural recording channel for a cortical probe chip, built on SKY130 1.8 V devices. A capacitive-feedback front end amplifies the differential electrode signal by 100 (40 dB), and a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz converts it to a one-bit stream. A sinc3 decimator by 32 will turn the stream into 12-bit words at 20 kS/s. The channel runs from 1.62 to 1.98 V and from 0 to 70 C, and takes its clock and modulator reference from outside.
+anadem-channel is one neural recording channel for a cortical probe chip, built on SKY130 1.8 V devices. A capacitive-feedback front end amplifies the differential electrode signal by 100 (40 dB), and a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz converts it to a one-bit stream. A sinc3 decimator by 32 will turn the stream into 12-bit words at 20 kS/s. The channel runs from 1.62 to 1.98 V and from 0 to 70 C, and takes its clock and modulator reference from outside. The front end is drawn (`layout/frontend.py`), and every bench that includes it simulates the netlist extracted from its layout.
 
 ```
  INP --[Cin]--+--[frontend: telescopic OTA, DDA CMFB]--+--[modulator: integrator 1 -> integrator 2 -> comparator, SR latch]--+-- BS --> [sinc3_decimator] --> DOUT[11:0]
@@ -11,7 +11,7 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 
 ## Results
 
-Every row of the specification's locked table is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the report of the named run. Every figure so far comes from the schematic, since no block is drawn yet. Rows of the model and of the decimator's logic wait for those parts and stand open in `signoff/pending`.
+Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
 Verdict of that run: OPEN.
@@ -51,53 +51,42 @@ Verdict of that run: OPEN.
 ## Running it
 
 ```
-make sim     # the whole channel on transistors at the typical corner: gain_db, idd_ua
-make test    # unit tests of the project's measurements, then signoff run on signoff/channel.toml
+make          # draws the front end into build/layout/frontend.gds
+make check    # signoff run on signoff/channel.toml and signoff/frontend.toml at once, each with its own log
+make test     # the project's own tests (pytest); this is the README's test command
 ```
 
-`make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the tests need and calls `make test`.
+`make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr` records the transistor SNDR of the modulator alone and of the whole channel (4,096 cycles at tt and ss_cold, not run in CI), and `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
-The planted fault in `tests/faults/cmfb_sense_swapped.patch` swaps the front-end CMFB sense pairs in a copy of the project, and signoff checks that the gain row then fails. The datasheet is `doc/datasheet.md`, the findings of the plan's design review and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` and `make plots` rewrite the results tables and the spectrum plot from the last signoff run.
+Two planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` and `make plots` rewrite the results tables, the cost table and the plots from the last `make check`.
 
 ## Simulation cost
 
-Each ngspice run takes one thread, and signoff spreads the runs over the cores. The 1,024-cycle modulator run is the unit of cost. We timed 64 cycles of the real modulator (plus 8 reset cycles) first, at ss_cold with the real comparator and bias, and it took 25.3 CPU seconds. A whole 1,024-cycle run takes about 5.3 CPU minutes alone, against a target of 4, with an adaptive step (tmax 20 ns), breakpoints on the clock edges and only the measured nodes saved. The table gives the wall time of each bench's runs inside a whole `.ci/run` on 8 cores, where up to 8 runs share the machine, so a run alone is faster.
+Each ngspice run takes one thread, and signoff spreads the runs over the cores. The 1,024-cycle modulator run is the unit of cost. It uses Gear integration with KLU, an adaptive step up to 20 ns, breakpoints on the clock edges and in the first nanoseconds of each strobe, and saves only the measured nodes. The table is written by `tools/cost_table.py` from the run folders of the named CI run, and gives each run's wall time inside that run, where up to eight runs share the machine, so a run alone is faster.
 
-| Bench | Runs | Longest run (s) | All runs (CPU min) |
-|---|---|---|---|
-| chain | 3 | 567 | 25.2 |
-| modulator_density | 20 | 376 | 105.6 |
-| frontend_drift | 3 | 197 | 9.3 |
-| frontend_gain | 11 | 20 | 3.4 |
-| frontend_highpass | 11 | 18 | 2.9 |
-| frontend_noise | 3 | 14 | 0.7 |
-| frontend_stability | 1 | 18 | 0.3 |
-| frontend_powerup | 3 | 11 | 0.5 |
-| modulator_stability | 3 | 6 | 0.2 |
-| startup | 3 | 1 | 0.0 |
-
-The whole `.ci/run` (CI 292e760, a fresh clone with an empty HOME) took 20.5 minutes of wall time and 148 CPU minutes, and it is the run that made the results table above.
+<!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
+<!-- end of cost table -->
 
 ## Blocks
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file. `channel` and `modulator` are levels that the benches include; the leaf blocks are listed as cells in `signoff/channel.toml`.
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file. `channel` and `modulator` are levels that the benches include. The leaf blocks are listed as cells in `signoff/channel.toml`, where the front end is one drawn cell with its children's schematics behind it for LVS.
 
 | Block | Contents |
 |---|---|
 | channel | bias, trim_dac, frontend and modulator, with the wires between them |
-| frontend | frontend_ota, frontend_cmfb, two pseudo_resistor elements a side on the taps of a four-part Cf, Cin of 10.5 pF, Cf of 100 fF and CL of 3.75 pF a side (MIM) |
+| frontend | frontend_ota, frontend_cmfb, two pseudo_resistor elements a side on the taps of a four-part Cf, Cin of 24 units (9.6 pF), Cf of four units in series (100 fF) and CL of 3.75 pF a side, all MIM; drawn by `layout/frontend.py` |
 | frontend_ota | telescopic OTA, pfet_01v8_lvt input pair in weak inversion with its n-well at VDD, long NMOS loads |
-| frontend_cmfb | differential-difference amplifier sensing OUTP and OUTN against VCM |
+| frontend_cmfb | differential-difference amplifier sensing OUTP and OUTN against VCM, degenerated by strings of twenty res_high_po segments |
 | pseudo_resistor | two PMOS in series with the well at the mid node, a gate follower from the mid node in its own deep n-well, and a reset switch |
 | trim_dac | replica element at a fixed current, a 4-bit DAC on res_high_po, and the servo that biases the gate followers |
 | bias | weak-inversion beta multiplier with start-up, and long-channel output mirrors |
 | modulator | two integrators, comparator, DAC gating, VCM divider, clock_phases |
 | integrator | SC integrator with integrator_ota, SC CMFB, switches, Cs and Ci as parameters |
 | integrator_ota | fully differential folded cascode with nfet_01v8_lvt inputs |
-| comparator | StrongARM latch and SR latch |
-| clock_phases | non-overlapping P1 and P2 with delayed phases, from kit standard cells |
+| comparator | StrongARM latch on a delayed strobe, set and reset gated by the strobe, SR latch with buffered outputs |
+| clock_phases | non-overlapping P1 (CLK low, sampling) and P2 (CLK high, integrating), delayed phases and the strobe, from kit standard cells |
 
 The channel's pins are listed below.
 
@@ -109,4 +98,4 @@ The channel's pins are listed below.
 | RSTN | input | low resets the modulator and speeds the front end's settling |
 | VREFP, VREFN | input | 0.97 V and 0.47 V from the bench |
 | TRIM3..TRIM0 | input | static trim code, TRIM3 the MSB |
-| BS | output | bitstream, valid at the rising CLK edge |
+| BS | output | bitstream, changes a few ns after the falling CLK edge and is sampled at the rising edge |

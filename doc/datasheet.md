@@ -1,6 +1,6 @@
 # anadem-channel datasheet
 
-The channel takes a differential electrode signal through 10.5 pF input capacitors (105 units of the feedback capacitor) into a capacitive-feedback front end with a gain of 100. Its output drives a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz with a one-bit quantizer, so the bitstream BS carries the signal at an oversampling ratio of 64 in a 5 kHz band. Full scale is +-4 mV at the input, +-0.4 V differential at the front-end output, and 0.8 of the modulator's 0.5 V differential reference. Every figure below comes from schematic simulations in ngspice of the sky130A PDK models. No block is drawn yet.
+The channel takes a differential electrode signal through 9.6 pF input capacitors (24 units of 400 fF, the unit of the feedback capacitor) into a capacitive-feedback front end with a gain of 100. Its output drives a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz with a one-bit quantizer, so the bitstream BS carries the signal at an oversampling ratio of 64 in a 5 kHz band. Full scale is +-4 mV at the input, +-0.4 V differential at the front-end output, and 0.8 of the modulator's 0.5 V differential reference. The front end is drawn, and every figure of a bench that includes it comes from the netlist extracted from its layout, with the other blocks on their schematics. All simulations are ngspice runs on the sky130A PDK models.
 
 ## Operating conditions
 
@@ -8,28 +8,40 @@ The channel takes a differential electrode signal through 10.5 pF input capacito
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
-| Clock | 640 kHz, BS valid at the rising edge |
+| Clock | 640 kHz; BS changes a few ns after the falling edge and is sampled at the rising edge |
 | VREFP, VREFN | 0.97 V and 0.47 V |
 | VCM | 0.72 V, made on chip from VREFP and VREFN |
 | Trim | 4-bit static code, chosen at each corner for a 1.6 Hz corner |
 
 ## Front end
 
-We use a fully differential telescopic OTA with a pfet_01v8_lvt input pair (48/2 each, 96 um2 for flicker noise) in weak inversion at 2 uA a device. The input pair's n-well is tied to VDD, which raises its VSG and gives the output room to swing +-0.2 V a side around VCM at both ss_cold and ff_hot. The NMOS loads are 100 um2 at about 0.25 V of overdrive, so their gm stays near a quarter of the inputs'. A differential-difference amplifier compares OUTP and OUTN with VCM and drives the load gates.
+We use a fully differential telescopic OTA with a pfet_01v8_lvt input pair (48/2 each, 96 um2 for flicker noise) in weak inversion at 2 uA a device. The input pair's n-well is tied to VDD, which raises its VSG and gives the output room to swing +-0.2 V a side around VCM at ss_cold and at the typical corner. The NMOS loads are 100 um2 at about 0.25 V of overdrive, so their gm stays near a quarter of the inputs'. A differential-difference amplifier compares OUTP and OUTN with VCM and drives the load gates. Its degeneration resistors are strings of twenty straight res_high_po segments (about 1 Mohm each), which can be drawn inside the core.
+
+The input common mode equals the output common mode, because the pseudo-resistors carry no DC current, so the room above the positive full-scale peak is VSG(input) less 0.2 V, shared by the input device and the PMOS cascode. At 70 C that room shrinks to about 0.23 V at the fast corner, and the output compresses there: frontend_gain prints the third harmonic of a full-scale 1 kHz tone (hd3_db) and the margin from the full-scale peaks to the level where the incremental gain has fallen 1 dB (headroom_mv). The project's row fe_hd3 asks for -50 dB at 0 and 70 C and 1.62 and 1.98 V at every corner, and it is not met at 70 C (figures in the table below). Sizing alone could not reach it without failing the noise row, and a two-stage OTA that met it waits for a design review, since it changes the specified topology.
 
 The feedback path on each side is two pseudo-resistor elements in series, and each element is two pfet_01v8 devices (0.42/8) in series with the well at their mid node. Cf is four 400 fF MIM capacitors in series (100 fF in all), and every node of the element chain sits on one of their taps. Each device then sees a quarter of the output swing, and no mid node lags the signal. The gate of each element is driven by an lvt NMOS follower whose input is the element's mid node. The follower's body is tied to its source in its own deep n-well, which brings its gain to 0.98, so the element's VSG holds while the output swings and the I-V curve stays odd. Two elements in series also halve the end-junction conduction that would otherwise floor the corner near 1.7 Hz at 70 C.
 
 The follower current comes from VRES, which a servo in trim_dac sets so that a master follower reproduces the gate level of a replica element at about 1 nA, less (code + 1) steps of 25 mV on a 1 Mohm res_high_po. Each step roughly halves the element current. While RSTN is low, VRES is pulled to VDD, a PMOS across each element turns on, and the OTA inputs settle to VCM within a millisecond after power-up. Reset adds about 31 uA to the supply current while RSTN is low (tt).
 
+The trim search is one file, benches/trim_search.inc, included in the control block of every front-end bench and of the chain bench. An AC run steps the code and keeps the one whose corner lies nearest 1.6 Hz in log terms.
+
 A sustained full-scale tone moves the OTA input common mode by a few millivolts at steady state. That common mode has no feedback but the pseudo-resistors, so it settles with a time constant near 10 s. frontend_drift measures that time constant by AC, runs the transient with and without the tone, and extrapolates the difference to steady state from its level and slope.
 
 The front end runs from the operating point in every bench, because at 50 fA an element needs seconds to settle the inputs. Benches set gmin to 1e-15 S or lower, and frontend_highpass takes the corner again at a tenth of that value to show that gmin does not set it.
+
+## Front-end layout
+
+![Layout of the front end](frontend_layout.png)
+
+`layout/frontend.py` draws the whole front end from rectangles with klayout.db, taking every device size from the schematics, and `make` writes build/layout/frontend.gds. It covers 54,109 um2 (about 208 x 260 um), most of it the MIM array. Cin and Cf come from one array of 400 fF units (14.15 um square), eight by eight with a ring of dummies, in which the Cf units sit in the centre and the two sides' Cin units are interdigitated. The input pair is a common-centroid ABBA/BAAB quad with dummies at both ends, and the NMOS loads and PMOS cascodes are interdigitated. The two sides' routing is mirrored, and the Cf tap risers run beside their own chain's units, so the parasitic load on a tap from anything off its chain is about 21 to 25 fF.
+
+The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist that the channel benches simulate. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.001 % against 0.5 %). The PNG is written by `tools/layout_png.py` from the GDS.
 
 ## Modulator
 
 Integrator 1 samples the front-end output on 250 fF in P1 and integrates onto 1 pF in P2, so its input and DAC gain is 0.25. The same capacitor serves as the DAC capacitor, which keeps the mean charge drawn from the front end small in band. Integrator 2 samples integrator 1 with gain 1 and takes its DAC charge from the quarter taps of the VCM divider (0.845 V and 0.595 V), which gives the DAC half the gain on the same capacitor. Both use a folded-cascode OTA with a 200 um2 nfet_01v8_lvt input pair and a switched-capacitor CMFB referred to VCM. Switches are lvt transmission gates with bottom-plate sampling on the delayed phases.
 
-The StrongARM comparator strobes on the falling CLK edge, and its NAND SR latch holds the decision, so BS settles half a period before the rising edge on which the decimator samples it. RSTN low shorts both integrating capacitors, holds the comparator in precharge and keeps both DAC switches open. A held decision would otherwise apply one DAC polarity every cycle and draw a steady differential current from the front end, which keeps the resulting input offset, multiplied by about 106, once its pseudo-resistors open.
+Each integrator samples in P1, the CLK-low half, and integrates and takes its DAC charge in P2, the CLK-high half. The StrongARM comparator evaluates while P1 is high, when integrator 2 holds its output, and is back in precharge before P2 rises. Its set and reset are gated by the strobe and its latch runs on a strobe two inverters later, so a late regeneration cannot reach the SR latch, and the SR latch holds the decision through P2. The DAC switches therefore see one decision for the whole phase and never overlap, and BS changes 1 to 4 ns after the falling CLK edge, half a period from the rising edge on which the decimator samples it. RSTN low shorts both integrating capacitors, holds the comparator in precharge and keeps both DAC switches open. A held decision would otherwise apply one DAC polarity every cycle and draw a steady differential current from the front end, which keeps the resulting input offset, multiplied by about 106, once its pseudo-resistors open.
 
 ## Bias
 
