@@ -213,6 +213,13 @@ def gain_db(amplitude_reference, input_amplitude):
 
 # COMMAND LINE
 
+def print_timing(late, timing):
+    print(f"late_edges = {late}")
+    if timing is not None:
+        print(f"decision_ns = {max(time for time, _ in timing) * 1e9:.3f}")
+        print(f"undecided = {sum(1 for _, decided in timing if not decided)}")
+
+
 def environment_float(name):
     text = os.environ.get(name)
     if text is None:
@@ -259,10 +266,7 @@ def main(arguments=None):
             print(f"fundamental_ref = {amplitude:.6f}")
             print(f"gain_db = {gain_db(amplitude, options.amplitude):.4f}")
             print(f"offset_pct = {offset_pct(bits):.4f}")
-        print(f"late_edges = {late}")
-        if timing is not None:
-            print(f"decision_ns = {max(time for time, _ in timing) * 1e9:.3f}")
-            print(f"undecided = {sum(1 for _, decided in timing if not decided)}")
+        print_timing(late, timing)
     except MeasurementError as error:
         print(f"bitstream: {error}", file=sys.stderr)
         return 1

@@ -145,10 +145,7 @@ def main(arguments=None):
         print(f"fundamental_ref = {measured['fundamental_ref']:.5f}")
         print(f"ideal_sndr_db = {ideal['sndr_db']:.2f}")
         print(f"sndr_loss_db = {ideal['sndr_db'] - measured['sndr_db']:.2f}")
-        print(f"late_edges = {late}")
-        if timing is not None:
-            print(f"decision_ns = {max(time for time, _ in timing) * 1e9:.3f}")
-            print(f"undecided = {sum(1 for _, decided in timing if not decided)}")
+        bitstream.print_timing(late, timing)
     except MeasurementError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

@@ -86,8 +86,9 @@ The plot is written by `tools/plots.py` from the bitstream of the chain bench at
 
 ## Known limits of this cut
 
+- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -30.7 dB at ff, 70 C, 1.62 V, and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The crossed corners show the same compression at fs and 70 C, and the gain at ff, 70 C, 1.62 V with typical passives falls to 38.9 dB (doc/crossed_corners.md).
+- At sf, 1.62 V, 0 C the OTA inputs do not reach VCM within the 1 ms reset after power-up (0.21 V at its end), and they creep toward VCM through the pseudo-resistors, so frontend_powerup reads 14.6 ms against its 10 ms row there. The cause is not found yet, and the case is listed in signoff/pending.
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
-- At ff_hot the input drift under a full-scale tone is about -8 mV against the project's own limit of 10 mV. Most of it is the front-end output common mode moving under the tone.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
-- A 1,024-cycle modulator run takes about 5.3 CPU minutes, against a target of 4.
-- Each pseudo-resistor gate follower and the master follower in trim_dac need their own deep n-well when the front end is drawn.
+- The record at ss_cold loses about 4.5 dB against the ideal loop, with a third harmonic near -68 dBc. Integrator 2's slow settling is the main suspect and is not confirmed.
+- With a 20 ns step the implicit integration damps the latch's regeneration, so the modulator benches put breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does.
