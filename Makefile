@@ -7,7 +7,6 @@ JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 6 ]; then echo 6; else echo $$
 .PHONY: all sim test unit check signoff bench crossed results plots clean
 
 all: layout
-	@echo "nothing to build: every block is a hand-written SPICE subcircuit"
 
 sim:
 	signoff sim $(CONFIG) chain --corner $(CORNER)
@@ -41,12 +40,14 @@ crossed:
 	$(PYTHON) tools/crossed_table.py --run "$(RUN)"
 
 # Tables and plots for the README and datasheet, from the last signoff run
+plots: layout
+	$(PYTHON) tools/plots.py --bitstream build/signoff/channel/spec/chain/tt/bitstream.txt \
+		--title "chain at tt, extracted front end, 1,024 cycles, 2 mV tone at 1.25 kHz" --output doc/chain_spectrum_tt.png
+	$(PYTHON) tools/layout_png.py build/layout/frontend.gds doc/frontend_layout.png --size 600
+
 results:
 	$(PYTHON) tools/results_table.py --run "$(RUN)"
-
-plots:
-	$(PYTHON) tools/plots.py --bitstream build/signoff/channel/spec/chain/tt/bitstream.txt \
-		--title "chain at tt, schematic, 1,024 cycles, 2 mV tone at 1.25 kHz" --output doc/chain_spectrum_tt.png
+	$(PYTHON) tools/cost_table.py
 
 clean:
 	rm -rf build

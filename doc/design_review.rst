@@ -81,7 +81,7 @@ what was done, and the row or run that now covers it.
      - Each element's gate follows its own mid node through an NMOS follower
        (body at its source) biased from the trim servo; two elements in
        series sit on the taps of a four-part Cf, so no mid node lags the
-       signal. Steady-state drift is now under 8 mV at every corner
+       signal. Steady-state drift on the extracted front end is within 9 mV at every corner
      - ``frontend_drift`` bench, a row of the project's own
    * - Nothing checks layout matching after extraction, so an AABB/AABB input
        pair passes DRC, LVS and every row
