@@ -1,12 +1,11 @@
 import argparse
-import csv
 import os
 import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from results_table import END, TableError, load_rows, replace_block  # noqa: E402
+from results_table import END, TableError, load_rows, read_values, replace_block  # noqa: E402
 
 BEGIN = "<!-- crossed-corner table: written by tools/crossed_table.py from the files of a signoff sim run -->"
 
@@ -24,20 +23,10 @@ def load_corners(config):
 
 def load_values(path):
     """{(row, condition): {corner: value}} from a run's spec/values.csv."""
-    if not os.path.isfile(path):
-        raise TableError(f"no values at {path}")
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not {"row", "where", "value"} <= set(reader.fieldnames or []):
-            raise TableError(f"{path} lacks the row, where and value columns")
-        for record in reader:
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise TableError(f"{path}: {record['row']} at {record['where']} has no number: {record['value']}")
-            corner, _, condition = record["where"].partition(" ")
-            values.setdefault((record["row"], condition.strip()), {})[corner] = value
+    for name, where, value in read_values(path):
+        corner, _, condition = where.partition(" ")
+        values.setdefault((name, condition.strip()), {})[corner] = value
     if not values:
         raise TableError(f"{path} holds no figure")
     return values

@@ -110,21 +110,29 @@ def table(rows, items, run_name, pending):
     return "\n".join(lines)
 
 
-def corner_table(values_path, rows):
-    """Each row's figure at each corner, and its range over mismatch samples, from spec/values.csv."""
-    if not os.path.isfile(values_path):
-        raise TableError(f"no values at {values_path}")
-    by_row = {}
-    with open(values_path, newline="") as handle:
+def read_values(path):
+    """(row, where, value) of every figure in a run's spec/values.csv."""
+    if not os.path.isfile(path):
+        raise TableError(f"no values at {path}")
+    records = []
+    with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if not {"row", "where", "value"} <= set(reader.fieldnames or []):
-            raise TableError(f"{values_path} lacks the row, where and value columns")
+            raise TableError(f"{path} lacks the row, where and value columns")
         for record in reader:
             try:
                 value = float(record["value"])
             except ValueError:
-                raise TableError(f"{values_path}: {record['row']} has no number: {record['value']}")
-            by_row.setdefault(record["row"], []).append((record["where"], value))
+                raise TableError(f"{path}: {record['row']} at {record['where']} has no number: {record['value']}")
+            records.append((record["row"], record["where"], value))
+    return records
+
+
+def corner_table(values_path, rows):
+    """Each row's figure at each corner, and its range over mismatch samples, from spec/values.csv."""
+    by_row = {}
+    for name, where, value in read_values(values_path):
+        by_row.setdefault(name, []).append((where, value))
     lines = ["| row | tt | ss_cold | ff_hot | mismatch samples | unit |", "|---|---|---|---|---|---|"]
     for row in rows:
         found = by_row.get(row["name"])

@@ -43,6 +43,17 @@ Integrator 1 samples the front-end output on 250 fF in P1 and integrates onto 1 
 
 Each integrator samples in P1, the CLK-low half, and integrates and takes its DAC charge in P2, the CLK-high half. The StrongARM comparator evaluates while P1 is high, when integrator 2 holds its output, and is back in precharge before P2 rises. Its set and reset are gated by the strobe and its latch runs on a strobe two inverters later, so a late regeneration cannot reach the SR latch, and the SR latch holds the decision through P2. The DAC switches therefore see one decision for the whole phase and never overlap, and BS changes 1 to 4 ns after the falling CLK edge, half a period from the rising edge on which the decimator samples it. RSTN low shorts both integrating capacitors, holds the comparator in precharge and keeps both DAC switches open. A held decision would otherwise apply one DAC polarity every cycle and draw a steady differential current from the front end, which keeps the resulting input offset, multiplied by about 106, once its pseudo-resistors open.
 
+## Converter on transistors
+
+`make sndr` records the bitstream of the modulator alone (driven as in modulator_density, through 10 kohm and 4 pF a side) and of the whole channel for 4,096 cycles after the reset release, with a coherent -3 dBFS tone at 1,093.75 Hz (7 periods), at tt and ss_cold. `benches/spectrum.py` samples BS at the rising CLK edges, as the decimator does, and gives the SNDR in the 5 kHz band, the second and third harmonics, and the SNDR of an ideal difference-equation loop with the same gains on the same record.
+
+| Record (schematic) | SNDR | HD2 | HD3 | Ideal loop | Late BS edges | Strobes left balanced |
+|---|---|---|---|---|---|---|
+| modulator, tt | 69.9 dB | -90.8 dBc | -74.9 dBc | 70.3 dB | 0 | 2 |
+| modulator, ss_cold | 65.8 dB | -91.6 dBc | -67.8 dBc | 70.3 dB | 0 | 16 |
+
+These two records come from sndr_modulator runs of the circuit as it stands, before the strobe breakpoints were added to the modulator decks, and 2 (tt) and 16 (ss_cold) strobes of the 4,096 ended with the latch still balanced, which the breakpoints remove. With the breakpoints, every strobe of the density runs decides, and the longest decision times are given below with the corner figures. The whole-channel record was started twice and stopped by its run limit under a loaded machine, so no chain SNDR is recorded yet. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases, so the tt record lies within 0.4 dB of it and the ss_cold record 4.5 dB below.
+
 ## Bias
 
 A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at tt. A start-up stack of four long PMOS devices pulls the core up until its NMOS diode conducts, and then leaves about 10 nA flowing. Long-channel NMOS mirrors sink 1 uA for the front-end OTA and integrator 1 and 0.5 uA each for the front-end CMFB, the trim DAC and integrator 2.
