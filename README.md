@@ -14,38 +14,43 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Verdict of that run: OPEN.
+Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | status | from | run |
 |---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0924 dB | tt | pass | schematic | CI 292e760, 2026-12-20 |
-| chain | chain.gain_db | 39 to 41 dB | 40.2128 dB | ff_hot | pass | schematic | CI 292e760, 2026-12-20 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 40.0984 dB | tt | pass | schematic | CI 292e760, 2026-12-20 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.1407 dB | tt sample 3 | pass | schematic | CI 292e760, 2026-12-20 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.36641 Hz | ss_cold | pass | schematic | CI 292e760, 2026-12-20 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.30845 Hz | tt sample 8 | pass | schematic | CI 292e760, 2026-12-20 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.2782 uVrms | ss_cold | pass | schematic | CI 292e760, 2026-12-20 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 93.0474 deg | ss_cold | pass | schematic | CI 292e760, 2026-12-20 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 61.4132 deg | ss_cold | pass | schematic | CI 292e760, 2026-12-20 |
-| density | modulator_density.error_pct | <= 1 % | 0.5078 % | ss_cold dc_input=0.2 | pass | schematic | CI 292e760, 2026-12-20 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 sample 1 | pass | schematic | CI 292e760, 2026-12-20 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI 292e760, 2026-12-20 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI 292e760, 2026-12-20 |
-| startup_time | startup.time_us | 0 to 100 us | 0 us | tt | pass | schematic | CI 292e760, 2026-12-20 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417217 uA | ss_cold | pass | schematic | CI 292e760, 2026-12-20 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.9021 uA | tt | pass | schematic | CI 292e760, 2026-12-20 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI 292e760, 2026-12-20 |
-| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI 292e760, 2026-12-20 |
-| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI 292e760, 2026-12-20 |
-| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI 292e760, 2026-12-20 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI 292e760, 2026-12-20 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 292e760, 2026-12-20 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 292e760, 2026-12-20 |
-| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI 292e760, 2026-12-20 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0.08 ms | ff_hot | pass | schematic | CI 292e760, 2026-12-20 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -7.8927 mV | ff_hot | pass | schematic | CI 292e760, 2026-12-20 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.0300109 % | ss_cold | pass | schematic | CI 292e760, 2026-12-20 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -5.127 % | ff_hot | pass | schematic | CI 292e760, 2026-12-20 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0623 dB | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 40.089 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.8554 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0869 dB | tt sample 3 | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.2833 Hz | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.1125 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.51934 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9181 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 61.2332 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 | pass | schematic | CI 08cd280, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 sample 1 | pass | schematic | CI 08cd280, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI 08cd280, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI 08cd280, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI 08cd280, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI 08cd280, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.9144 uA | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI 08cd280, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI 08cd280, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI 08cd280, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0.105 ms | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -30.6636 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | 8.6663 mV | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.0912575 % | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI 08cd280, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI 08cd280, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0018 % | ff_hot | pass | extracted layout | CI 08cd280, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it
@@ -67,7 +72,23 @@ Two planted faults are patches applied to a copy of the project, each of which s
 Each ngspice run takes one thread, and signoff spreads the runs over the cores. The 1,024-cycle modulator run is the unit of cost. It uses Gear integration with KLU, an adaptive step up to 20 ns, breakpoints on the clock edges and in the first nanoseconds of each strobe, and saves only the measured nodes. The table is written by `tools/cost_table.py` from the run folders of the named CI run, and gives each run's wall time inside that run, where up to eight runs share the machine, so a run alone is faster.
 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
+| Configuration | Bench | Runs | Longest run (s) | All runs (min) |
+|---|---|---|---|---|
+| channel | modulator_density | 20 | 942 | 190.1 |
+| channel | chain | 3 | 2210 | 110.1 |
+| channel | frontend_gain | 23 | 159 | 36.3 |
+| channel | frontend_drift | 3 | 428 | 20.4 |
+| channel | frontend_noise | 3 | 364 | 13.3 |
+| channel | frontend_highpass | 11 | 96 | 12.4 |
+| channel | frontend_stability | 1 | 104 | 1.7 |
+| channel | frontend_powerup | 3 | 33 | 1.6 |
+| channel | modulator_stability | 3 | 12 | 0.5 |
+| channel | startup | 3 | 2 | 0.1 |
+| frontend | frontend_matching | 3 | 65 | 2.3 |
+| all | | | | 388.9 |
 <!-- end of cost table -->
+
+The whole `.ci/run` of that run (CI 08cd280, a fresh clone with an empty HOME) took 69 minutes of wall time and exited 0. Its own CPU figure read 0, because bash's `times` ran inside a command substitution and reported that subshell's children only; `.ci/run` now calls it in its own shell. The runs' wall times above add up to 389 minutes, which bounds the simulations' CPU time from above. Other simulations (the crossed corners and the SNDR records) shared the eight cores for most of that run, so up to thirteen runs competed and each took longer than it would alone. Even so, CI's CPU time is above the 180 minutes it must stay under. Most of it is the 20 modulator_density runs (about 5 CPU minutes each on a quiet machine, against a target of 4) and the three chain runs, which cost several times a density run with the front end's extracted netlist (138 MOS fingers against 54 instances in its schematics). Merging the extraction's parallel fingers in a netlist of the project's own, through signoff's `extracted` key, is the next step to bring it down.
 
 ## Blocks
 

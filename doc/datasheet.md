@@ -27,13 +27,21 @@ The trim search is one file, benches/trim_search.inc, included in the control bl
 
 A sustained full-scale tone moves the OTA input common mode by a few millivolts at steady state. That common mode has no feedback but the pseudo-resistors, so it settles with a time constant near 10 s. frontend_drift measures that time constant by AC, runs the transient with and without the tone, and extrapolates the difference to steady state from its level and slope.
 
+The front end's noise is a .noise estimate of the extracted front end with the modulator's switches static, and its supply current is read at its own supply pin from a second copy of the channel's blocks in the noise bench. The noise efficiency factor uses the front end's own current and the 10 Hz to 5 kHz band. Figures from CI 08cd280:
+
+| Corner | Noise, 10 Hz to 5 kHz | Density at 10 Hz | at 100 Hz | at 1 kHz | Front-end current | NEF |
+|---|---|---|---|---|---|---|
+| tt | 6.36 uVrms | 569 nV/rtHz | 215 nV/rtHz | 88.5 nV/rtHz | 8.04 uA | 9.83 |
+| ss_cold | 6.52 uVrms | 582 nV/rtHz | 221 nV/rtHz | 90.8 nV/rtHz | 6.59 uA | 10.0 |
+| ff_hot | 6.26 uVrms | 561 nV/rtHz | 212 nV/rtHz | 87.2 nV/rtHz | 10.3 uA | 9.59 |
+
 The front end runs from the operating point in every bench, because at 50 fA an element needs seconds to settle the inputs. Benches set gmin to 1e-15 S or lower, and frontend_highpass takes the corner again at a tenth of that value to show that gmin does not set it.
 
 ## Front-end layout
 
 ![Layout of the front end](frontend_layout.png)
 
-`layout/frontend.py` draws the whole front end from rectangles with klayout.db, taking every device size from the schematics, and `make` writes build/layout/frontend.gds. It covers 54,109 um2 (about 208 x 260 um), most of it the MIM array. Cin and Cf come from one array of 400 fF units (14.15 um square), eight by eight with a ring of dummies, in which the Cf units sit in the centre and the two sides' Cin units are interdigitated. The input pair is a common-centroid ABBA/BAAB quad with dummies at both ends, and the NMOS loads and PMOS cascodes are interdigitated. The two sides' routing is mirrored, and the Cf tap risers run beside their own chain's units, so the parasitic load on a tap from anything off its chain is about 21 to 25 fF.
+`layout/frontend.py` draws the whole front end from rectangles with klayout.db, taking every device size from the schematics, and `make` writes build/layout/frontend.gds. It covers 54,109 um2 (about 219 x 247 um), most of it the MIM array. Cin and Cf come from one array of 400 fF units (14.15 um square), eight by eight with a ring of dummies, in which the Cf units sit in the centre and the two sides' Cin units are interdigitated. The input pair is a common-centroid ABBA/BAAB quad with dummies at both ends, and the NMOS loads and PMOS cascodes are interdigitated. The two sides' routing is mirrored, and the Cf tap risers run beside their own chain's units, so the parasitic load on a tap from anything off its chain is about 21 to 25 fF.
 
 The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist that the channel benches simulate. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.001 % against 0.5 %). The PNG is written by `tools/layout_png.py` from the GDS.
 
@@ -52,7 +60,7 @@ Each integrator samples in P1, the CLK-low half, and integrates and takes its DA
 | modulator, tt | 69.9 dB | -90.8 dBc | -74.9 dBc | 70.3 dB | 0 | 2 |
 | modulator, ss_cold | 65.8 dB | -91.6 dBc | -67.8 dBc | 70.3 dB | 0 | 16 |
 
-These two records come from sndr_modulator runs of the circuit as it stands, before the strobe breakpoints were added to the modulator decks, and 2 (tt) and 16 (ss_cold) strobes of the 4,096 ended with the latch still balanced, which the breakpoints remove. With the breakpoints, every strobe of the density runs decides, and the longest decision times are given below with the corner figures. The whole-channel record was started twice and stopped by its run limit under a loaded machine, so no chain SNDR is recorded yet. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases, so the tt record lies within 0.4 dB of it and the ss_cold record 4.5 dB below.
+These two records come from sndr_modulator runs of the circuit as it stands, before the strobe breakpoints were added to the modulator decks, and 2 (tt) and 16 (ss_cold) strobes of the 4,096 ended with the latch still balanced, which the breakpoints remove. With the breakpoints, every strobe of the 1,024-cycle density and chain runs of CI 08cd280 decides, with no late BS edge, and the longest decision takes 1.7 ns at tt, 4.0 ns at ss_cold and 1.0 ns at ff_hot. The whole-channel record was started twice and stopped by its run limit under a loaded machine, so no chain SNDR is recorded yet. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases, so the tt record lies within 0.4 dB of it and the ss_cold record 4.5 dB below.
 
 ## Bias
 
@@ -60,31 +68,38 @@ A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at 
 
 ## Figures at each corner
 
+Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. fe_hd3 spans the supply and temperature points of each corner.
+
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from the schematic, run: CI 292e760, 2026-12-20.
+Figures from run: CI 08cd280, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
-| chain_typical | 40.09 |  |  | | dB |
-| chain | 40.09 | 40.09 | 40.21 | | dB |
-| gain | 40.1 | 39.92 | 40.07 | | dB |
-| gain_mismatch | | | | 40.05 to 40.14 (8) | dB |
-| highpass | 1.582 | 1.366 | 1.587 | | Hz |
-| highpass_mismatch | | | | 1.308 to 2.26 (8) | Hz |
-| noise | 6.091 | 6.278 | 5.963 | | uVrms |
-| fe_loop_pm |  | 93.05 |  | | deg |
-| fe_cmfb_pm |  | 61.41 |  | | deg |
-| density | 0.0488 to 0.293 | 0.293 to 0.5078 | 0.0488 to 0.2246 | | % |
+| chain_typical | 40.06 |  |  | | dB |
+| chain | 40.06 | 39.93 | 40.09 | | dB |
+| gain | 40.08 | 39.96 | 39.86 | | dB |
+| gain_mismatch | | | | 40.02 to 40.09 (8) | dB |
+| highpass | 1.527 | 1.302 | 1.283 | | Hz |
+| highpass_mismatch | | | | 1.113 to 2.239 (8) | Hz |
+| noise | 6.356 | 6.519 | 6.262 | | uVrms |
+| fe_loop_pm |  | 92.92 |  | | deg |
+| fe_cmfb_pm |  | 61.23 |  | | deg |
+| density | 0.0195 to 0.293 | 0.0488 to 0.293 | 0.0488 to 0.293 | | % |
 | density_mismatch | | | | 0.0488 to 0.293 (8) | % |
 | sd_loop_pm | 69.46 | 69.55 | 68.59 | | deg |
 | sd_cmfb_pm | 76.27 | 76.07 | 76.2 | | deg |
-| startup_time | 0 | 10.05 | 0 | | us |
-| startup_current | 0.5028 | 0.4172 | 0.6408 | | uA |
-| supply_current | 17.9 |  |  | | uA |
-| powerup_settle | 0.89 | 0.86 | 0.08 | | ms |
-| input_drift | 3.674 | 5.458 | -7.893 | | mV |
-| gmin_shift | 0.2601 | 0.03001 | 0.3367 | | % |
-| chain_offset | -4.639 | -0.9766 | -5.127 | | % |
+| startup_time | 2.895 | 5.93 | 0.8829 | | us |
+| startup_current | 0.5027 | 0.4172 | 0.6406 | | uA |
+| supply_current | 17.91 |  |  | | uA |
+| powerup_settle | 0.885 | 0.875 | 0.105 | | ms |
+| fe_hd3 | -66.6 to -40.74 | -74.27 to -51.12 | -57.39 to -30.66 | | dB |
+| input_drift | 7.763 | 8.666 | -0.9786 | | mV |
+| gmin_shift | 0.09126 | 0.1928 | 0.2351 | | % |
+| late_edges | 0 to 0 | 0 to 0 | 0 to 0 | |  |
+| chain_late_edges | 0 | 0 | 0 | |  |
+| chain_offset | -4.639 | -0.9766 | -4.883 | | % |
+| matching_centroid | 0 |  |  | | um |
+| matching_ratio | 0.0007 | 0 | 0.0018 | | % |
 <!-- end of results table -->
 
 Noise is a .noise estimate of the front end with its switches static. ngspice's devices are silent in transient, so the modulator's kT/C noise is not in the density or chain figures.
@@ -93,7 +108,7 @@ Noise is a .noise estimate of the front end with its switches static. ngspice's 
 
 ![Bitstream spectrum of the chain at tt](chain_spectrum_tt.png)
 
-The plot is written by `tools/plots.py` from the bitstream of the chain bench at tt (schematic, 1,024 cycles, 2 mV tone at 1.25 kHz). A record this short cannot resolve the in-band noise floor, which the model will give.
+The plot is written by `tools/plots.py` from the bitstream of the chain bench at tt in CI 08cd280 (extracted front end, 1,024 cycles, 2 mV tone at 1.25 kHz). A record this short cannot resolve the in-band noise floor, which the model will give.
 
 ## Known limits of this cut
 

@@ -63,3 +63,6 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 ## Channel
 
 - **Front-end output offset of -0.3 V after reset.** The chain's gain was right (40.0 dB), but the bitstream's mean was -0.61 of the reference at tt, -0.57 at ss_cold and +0.37 at ff_hot, so the tone rode on a third of the range. A run that saved the front-end nodes showed the output difference settling to about -0.3 V within 30 us of the RSTN release. A run with the clock held showed -19 mV, and a run with the clock running and no reset showed 0.2 mV. While RSTN was low the comparator was held, so every P2 applied the same DAC polarity to Cs and drew a steady differential current from the front end. With its pseudo-resistors shorted for reset, the front end then held about 2.5 mV across its inputs, which the feedback multiplied by (Cin + Cf)/Cf, about 106, once the pseudo-resistors opened. The DAC gating now keeps both DAC switches open while RSTN is low (nand3 with RSTN), and the offset fell to -18 mV at tt. The chain bench now prints the bitstream's mean as offset_pct, held by the project's row chain_offset. Runs: chain at the three corners in CI, and 240-cycle chain runs at tt with the front-end nodes saved.
+- **Chain run past its limit on the extracted front end.** A 1,024-cycle chain run at ss_cold stopped at its 20-minute limit on a loaded machine. The extracted front end holds 138 MOS fingers against 54 instances in its schematic, and 144-cycle probes at ss_cold took 1.24 s a cycle against 0.83 s with the schematic front end. The chain's limit is now 45 minutes. Merging parallel fingers in a netlist of the project's own, through signoff's `extracted` key, is the way to bring the cost back. Runs: chain at ss_cold, and 144-cycle chain runs with and without `--schematic`.
+- **SNDR records stopped by their run limits.** With the crossed corners and CI sharing the machine, the 4,096-cycle sndr_modulator runs passed their 30-minute limit, and the sndr_chain runs were stopped at 70 minutes to leave CI the cores, so no whole-channel record exists yet. The limits are now 90 and 240 minutes. Runs: make sndr at tt and ss_cold.
+
