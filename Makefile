@@ -59,7 +59,12 @@ sndr:
 
 # Drawn front end, from the sizes in its schematics
 .PHONY: layout
-layout: build/layout/frontend.gds
+layout: build/layout/frontend.gds build/layout/frontend.reduced.spice
 
 build/layout/frontend.gds: layout/frontend.py spice/frontend.spice spice/frontend_ota.spice spice/frontend_cmfb.spice spice/pseudo_resistor.spice
 	$(PYTHON) layout/frontend.py $@
+
+# Magic's extraction with its parallel fingers and units merged, which the benches simulate
+build/layout/frontend.reduced.spice: build/layout/frontend.gds tools/reduce_extraction.py
+	signoff extract signoff/frontend.toml frontend
+	$(PYTHON) tools/reduce_extraction.py build/extracted/frontend.spice -o $@

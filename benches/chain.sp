@@ -17,7 +17,7 @@ channel electrode to bitstream gain and supply current
 .param reset_cycles=8
 .param cycles=1040
 .option gmin=1e-15
-.option method=gear klu
+.option method=gear klu trtol=10
 .csparam tstart={(cycles-1024)*period}
 .csparam tstop={(cycles+0.75)*period}
 
@@ -38,9 +38,9 @@ RRSTN rstnd rstn 1k
 
 * STROBE BREAKPOINTS
 * Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
-* With the 20 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* With the 40 ns step alone the implicit integration damps the regeneration of a small imbalance and
 * holds the latch balanced through the whole strobe, which no real latch does.
-VBRK brk 0 pwl(0 0 0.5n 1 0.75n 0 1.0n 1 1.25n 0 1.5n 1 1.75n 0 2.0n 1 2.5n 0 3.0n 1 3.5n 0 4.0n 1 5.0n 0 6.0n 1 {period} 0) r=0 td={period}
+VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period} 0) r=0 td={period}
 RBRK brk 0 1meg
 
 * TRIM CODE
@@ -80,7 +80,7 @@ echo "trim_code = $&best_code"
 alterparam search = 0
 reset
 save v(clk) v(bs) i(VDD) v(xch.xmod.strobe) v(xch.xmod.xcmp.setb) v(xch.xmod.xcmp.resetb)
-tran 5n $&tstop 0 20n
+tran 5n $&tstop 0 40n
 let idd = -i(VDD)
 meas tran idd_avg avg idd from=$&tstart to=$&tstop
 let idd_ua = idd_avg*1e6

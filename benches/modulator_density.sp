@@ -7,8 +7,8 @@ modulator bitstream density at a DC input
 .include ../spice/bias.spice
 
 * Gear integration, because the trapezoidal rule rings from step to step on the switched
-* capacitors at the 20 ns step and moves each sample by about 0.7 mV
-.option method=gear klu
+* capacitors at long steps and moves each sample by about 0.7 mV
+.option method=gear klu trtol=10
 .param dc_input=0.2
 .param period=1.5625u
 .param settle_cycles=8
@@ -32,9 +32,9 @@ RRST rst0 rstn 1k
 
 * STROBE BREAKPOINTS
 * Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
-* With the 20 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* With the 40 ns step alone the implicit integration damps the regeneration of a small imbalance and
 * holds the latch balanced through the whole strobe, which no real latch does.
-VBRK brk 0 pwl(0 0 0.5n 1 0.75n 0 1.0n 1 1.25n 0 1.5n 1 1.75n 0 2.0n 1 2.5n 0 3.0n 1 3.5n 0 4.0n 1 5.0n 0 6.0n 1 {period} 0) r=0 td={period}
+VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period} 0) r=0 td={period}
 RBRK brk 0 1meg
 
 * INPUT
@@ -60,7 +60,7 @@ RTR vdd ib_trim 100k
 set num_threads=1
 save v(clk) v(bs) v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 + v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
-tran 5n $&tstop 0 20n
+tran 5n $&tstop 0 40n
 let sumcm = (v(xmod.xint1.sump)+v(xmod.xint1.sumn))/2
 let y1 = v(xmod.y1p)-v(xmod.y1n)
 let y2 = v(xmod.y2p)-v(xmod.y2n)

@@ -18,8 +18,8 @@ channel SNDR with a -3 dBFS tone at the electrodes over 4,096 cycles
 .param cycles=4106
 .option gmin=1e-15
 * Gear integration, because the trapezoidal rule rings from step to step on the switched
-* capacitors at the 20 ns step and moves each sample by about 0.7 mV
-.option method=gear klu
+* capacitors at long steps and moves each sample by about 0.7 mV
+.option method=gear klu trtol=10
 .csparam tstop={(cycles+0.75)*period}
 
 * SUPPLIES AND REFERENCES
@@ -39,9 +39,9 @@ RRSTN rstnd rstn 1k
 
 * STROBE BREAKPOINTS
 * Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
-* With the 20 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* With the 40 ns step alone the implicit integration damps the regeneration of a small imbalance and
 * holds the latch balanced through the whole strobe, which no real latch does.
-VBRK brk 0 pwl(0 0 0.5n 1 0.75n 0 1.0n 1 1.25n 0 1.5n 1 1.75n 0 2.0n 1 2.5n 0 3.0n 1 3.5n 0 4.0n 1 5.0n 0 6.0n 1 {period} 0) r=0 td={period}
+VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period} 0) r=0 td={period}
 RBRK brk 0 1meg
 
 * TRIM CODE
@@ -81,7 +81,7 @@ echo "trim_code = $&best_code"
 alterparam search = 0
 reset
 save v(clk) v(bs) v(xch.xmod.strobe) v(xch.xmod.xcmp.setb) v(xch.xmod.xcmp.resetb)
-tran 5n $&tstop 0 20n
+tran 5n $&tstop 0 40n
 wrdata bitstream.txt v(clk) v(bs)
 wrdata decision.txt v(xch.xmod.strobe) v(xch.xmod.xcmp.setb) v(xch.xmod.xcmp.resetb)
 .endc

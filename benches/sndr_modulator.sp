@@ -7,8 +7,8 @@ modulator SNDR with a -3 dBFS tone over 4,096 cycles
 .include ../spice/bias.spice
 
 * Gear integration, because the trapezoidal rule rings from step to step on the switched
-* capacitors at the 20 ns step and moves each sample by about 0.7 mV
-.option method=gear klu
+* capacitors at long steps and moves each sample by about 0.7 mV
+.option method=gear klu trtol=10
 .param amplitude=0.2832
 .param frequency=1093.75
 .param period=1.5625u
@@ -32,9 +32,9 @@ RRST rst0 rstn 1k
 
 * STROBE BREAKPOINTS
 * Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
-* With the 20 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* With the 40 ns step alone the implicit integration damps the regeneration of a small imbalance and
 * holds the latch balanced through the whole strobe, which no real latch does.
-VBRK brk 0 pwl(0 0 0.5n 1 0.75n 0 1.0n 1 1.25n 0 1.5n 1 1.75n 0 2.0n 1 2.5n 0 3.0n 1 3.5n 0 4.0n 1 5.0n 0 6.0n 1 {period} 0) r=0 td={period}
+VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period} 0) r=0 td={period}
 RBRK brk 0 1meg
 
 * INPUT
@@ -59,7 +59,7 @@ RTR vdd ib_trim 100k
 .control
 set num_threads=1
 save v(clk) v(bs) v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
-tran 5n $&tstop 0 20n
+tran 5n $&tstop 0 40n
 wrdata bitstream.txt v(clk) v(bs)
 wrdata decision.txt v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
 .endc

@@ -135,6 +135,38 @@ def test_trim_search_descending(tmp_path):
     assert figures["corner_hz"] == pytest.approx(0.4 * 1.25 ** 6, rel=0.02)
 
 
+def test_trim_search_keeps_the_upper_code_of_the_pair_when_it_is_nearer(tmp_path):
+    # 0.45 Hz x 1.25^5 = 1.37 Hz and x 1.25^6 = 1.72 Hz lie around 1.6 Hz, and 1.72 Hz is nearer
+    figures, _ = run_case(tmp_path, "trim_search", {"base": 0.45})
+    assert figures["trim_code"] == 6
+    figures, _ = run_case(tmp_path, "trim_search", {"base": 0.45, "ascending": 0})
+    assert figures["trim_code"] == 9
+
+
+@pytest.mark.parametrize("base, ascending, code", [(2.0, 1, 0), (2.0, 0, 15), (0.01, 1, 15), (0.01, 0, 0)])
+def test_trim_search_ends_at_the_nearer_end_when_every_code_is_on_one_side(tmp_path, base, ascending, code):
+    figures, _ = run_case(tmp_path, "trim_search", {"base": base, "ascending": ascending})
+    assert figures["trim_code"] == code
+
+
+def test_trim_search_sweeps_every_code_after_a_failed_solve(tmp_path):
+    # code 5 is one of the binary search's probes, and code 6 is the nearest
+    figures, log = run_case(tmp_path, "trim_search", {"broken": 5})
+    assert figures["trim_code"] == 6
+    assert "every code swept" in log
+    # with code 6 itself failed, 7 (1.91 Hz) is nearer than 5 (1.22 Hz)
+    figures, _ = run_case(tmp_path, "trim_search", {"broken": 6})
+    assert figures["trim_code"] == 7
+
+
+def test_trim_search_stays_binary_when_no_probe_fails(tmp_path):
+    figures, log = run_case(tmp_path, "trim_search", {"broken": 12})
+    assert figures["trim_code"] == 6
+    assert "every code swept" not in log
+    # codes 7, 8, 3, 5 and 6
+    assert log.count("No. of Data Rows") == 5
+
+
 def test_trim_search_missing_output_fails(tmp_path):
     figures, log = run_case(tmp_path, "trim_search", drop="XCH")
     assert failed(log)
