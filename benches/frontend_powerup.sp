@@ -11,11 +11,12 @@ frontend input settling after power-up and reset release
 .include ../spice/integrator_ota.spice
 .include ../spice/clock_phases.spice
 .include ../spice/comparator.spice
-.param code=8
+.param code=8 search=1
 .option gmin=1e-15
 
 * SUPPLY AND REFERENCES
-VDD vdd 0 pwl(0 0 100u {vdd})
+* The supply is up and RSTN high through the trim search, so that its sweeps see the trimmed elements
+VDD vdd 0 pwl(0 {search*vdd} 100u {vdd})
 VREFP refp 0 0.97
 RREFP refp vrefp 50
 VREFN refn 0 0.47
@@ -24,7 +25,7 @@ RREFN refn vrefn 50
 * CLOCK STOPPED IN P1
 VCLK clkd 0 {vdd}
 RCLK clkd clk 1k
-VRSTN rstnd 0 pwl(0 0 1m 0 1.001m {vdd})
+VRSTN rstnd 0 pwl(0 {search*vdd} 1m {search*vdd} 1.001m {vdd})
 RRSTN rstnd rstn 1k
 
 * TRIM CODE
@@ -54,6 +55,8 @@ XCH vdd 0 inp inn clk rstn vrefp vrefn trim3 trim2 trim1 trim0 bs channel
 set num_threads=1
 
 .include trim_search.inc
+alterparam search = 0
+reset
 save xch.xfe.gp xch.xfe.gn xch.feoutp xch.feoutn
 
 * SUPPLY RAMP FROM ZERO, RESET FOR THE FIRST MILLISECOND
@@ -64,7 +67,8 @@ linearize common diff
 let points = length(time)
 let final = common[points - 1]
 let outside = abs(common - final) gt 5m
-let settle_ms = 1000*(vecmax(time*outside) - 100u)
+* Counted from the end of the 100 us supply ramp, and zero if the inputs settle during the ramp
+let settle_ms = 1000*max(vecmax(time*outside) - 100u, 0)
 let offset_mv = 1000*diff[points - 1]
 echo "settle_ms = $&settle_ms"
 echo "offset_mv = $&offset_mv"

@@ -113,6 +113,7 @@ class Drawing:
 
 # DEVICES
 SD = 0.33            # source and drain column between gates
+SD_MIXED = 0.42      # column between an lvt gate and a regular one (Magic lvtn.3b, 0.415)
 DEEP_RING = 1.8      # n-well ring over the deep n-well edge
 TAP = 0.41           # body tap column
 TAP_GAP = 0.27       # tap to diffusion
@@ -141,12 +142,15 @@ class Frame:
 
 
 def draw_mos(frame, kind, w, l, sd_nets, gate_nets, body, taps=("left",), deep=None, strip=True):
-    """Row of fingers on one diffusion, each gate contacted on its own. Returns the terminals
-    as (x, net), the local y of the terminal line and the lowest local y drawn."""
+    """Row of fingers on one diffusion, each gate contacted on its own. kind and l may be lists,
+    one per gate. Returns the terminals as (x, net), the local y of the terminal line and the
+    lowest local y drawn."""
     assert len(sd_nets) == len(gate_nets) + 1
     lengths = l if isinstance(l, (list, tuple)) else [l] * len(gate_nets)
-    pmos = kind.startswith("p")
-    lvt = kind.endswith("lvt")
+    kinds = kind if isinstance(kind, (list, tuple)) else [kind] * len(gate_nets)
+    pmos = kinds[0].startswith("p")
+    assert all(k.startswith("p") == pmos for k in kinds)
+    lvt = [k.endswith("lvt") for k in kinds]
     top = w + HEAD
     strips = []
     x = TAP + TAP_GAP if "left" in taps else 0.0
@@ -156,15 +160,17 @@ def draw_mos(frame, kind, w, l, sd_nets, gate_nets, body, taps=("left",), deep=N
     # SOURCE AND DRAIN COLUMNS
     columns = []
     for index, net in enumerate(sd_nets):
-        columns.append((x, net))
-        x += SD
+        mixed = 0 < index < len(gate_nets) and lvt[index - 1] != lvt[index]
+        width = SD_MIXED if mixed else SD
+        columns.append((x, width, net))
+        x += width
         if index < len(gate_nets):
             x += lengths[index]
     end = x
     frame.box("diff", start, 0, end, w)
     frame.box(plus, start - 0.135, -0.135, end + 0.135, w + 0.125)
-    for left, net in columns:
-        centre = left + SD / 2
+    for left, width, net in columns:
+        centre = left + width / 2
         frame.cuts("licon", centre - 0.085, 0.12, centre + 0.085, w - 0.12)
         frame.box("li", centre - 0.085, 0.04, centre + 0.085, w - 0.04)
         frame.cuts("mcon", centre - 0.085, 0.12, centre + 0.085, w - 0.12)
@@ -173,7 +179,7 @@ def draw_mos(frame, kind, w, l, sd_nets, gate_nets, body, taps=("left",), deep=N
     # GATES
     for index, net in enumerate(gate_nets):
         l = lengths[index]
-        left = columns[index][0] + SD
+        left = columns[index][0] + columns[index][1]
         centre = left + l / 2
         frame.box("poly", left, -0.13, left + l, w + 0.57)
         frame.box("licon", centre - 0.085, w + 0.32, centre + 0.085, w + 0.49)
@@ -181,8 +187,13 @@ def draw_mos(frame, kind, w, l, sd_nets, gate_nets, body, taps=("left",), deep=N
         frame.box("mcon", centre - 0.085, w + 0.32, centre + 0.085, w + 0.49)
         strips.append((centre, w + 0.26, net))
     frame.box("npc", start, w + 0.22, end, w + 0.59)
-    if lvt:
+    if all(lvt):
         frame.box("lvtn", start - 0.18, -0.18, end + 0.18, w + 0.18)
+    else:
+        for index, length in enumerate(lengths):
+            if lvt[index]:
+                left = columns[index][0] + columns[index][1]
+                frame.box("lvtn", left - 0.18, -0.18, left + length + 0.18, w + 0.18)
 
     # BODY TAPS
     y0 = -TAP_GAP - TAP if strip else 0.0
@@ -813,7 +824,8 @@ def build(path, spice="spice", quad=INPUT_PAIR_ROWS):
     # PSEUDO-RESISTOR ROW
     require(size(element, "XM1") == size(element, "XM2"), "equal element devices")
     w_el, l_el = size(element, "XM1")
-    _, l_rst = size(element, "XM5")
+    w_rst, l_rst = size(element, "XM5")
+    require(w_rst == w_el, "a reset switch as wide as the element devices")
     w_fo, l_fo = size(element, "XM3")
     w_sk, l_sk = size(element, "XM4")
     # the second element goes inside, since its mid node carries the larger swing
@@ -826,8 +838,8 @@ def build(path, spice="spice", quad=INPUT_PAIR_ROWS):
         other = mirrored_rows[name]
         rename = {a: other[0], b: other[1], mid: other[2], gate: partners[name] + "_G"}
         # the element well is on its mid node, so it is kept to the diffusion with a tap at each end
-        elements.append((mos(kind(element, "XM1"), w_el, [l_el, l_rst, l_el], [mid, a, b, mid], [gate, "RSTB", gate],
-                             mid, taps=("left", "right"), strip=False), rename))
+        elements.append((mos([kind(element, name) for name in ("XM1", "XM5", "XM2")], w_el, [l_el, l_rst, l_el],
+                             [mid, a, b, mid], [gate, "RSTB", gate], mid, taps=("left", "right"), strip=False), rename))
         # the four followers share one deep n-well, each in its own pocket between ring walls
         followers.append((mos(kind(element, "XM3"), w_fo, l_fo, ["VDD", gate], [mid], gate, deep="VDD",
                               overlap=DEEP_RING), rename))

@@ -25,8 +25,10 @@ XRN1 GN RN MN1 VDD VSS VRES RSTB pseudo_resistor
 XRN2 RN OUTP MN2 VDD VSS VRES RSTB pseudo_resistor
 
 * RESET DECODE
-XMI1 RSTB VRES VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI2 RSTB VRES VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ long, so a trimmed VRES leaves RSTB at VDD
+* The trip point must sit between the trimmed VRES (below 0.6 V) and VRES held by the reset (1.34 V at least).
+* A regular-threshold PMOS leaves it near 0.65 V at slow PMOS and 0 C.
+XMI1 RSTB VRES VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ lvt and short, for a trip point near 1 V
+XMI2 RSTB VRES VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak against the lvt PMOS
 
 * AMPLIFIER
 XOTA VDD VSS GP GN OUTP OUTN VCTRL IB_FE frontend_ota

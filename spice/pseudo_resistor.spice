@@ -11,5 +11,5 @@ XM3 VDD MID G G sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 XM4 G VRES VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ copy of the master sink in trim_dac
 
 * RESET
-XM5 A RSTB B MID sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0 as=0 pd=0 ps=0      $ shares the element end diffusions
+XM5 A RSTB B MID sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0 as=0 pd=0 ps=0      $ lvt for its 0.7 V of VSG in reset, drawn on the element end diffusions
 .ends pseudo_resistor
