@@ -36,8 +36,8 @@ signoff:
 # Crossings outside the locked corners, not run in CI
 crossed:
 	signoff sim crossed/crossed.toml frontend_gain frontend_highpass frontend_stability frontend_powerup \
-		modulator_density modulator_stability startup --out build/crossed
-	$(PYTHON) tools/crossed_table.py --run "$(RUN)"
+		modulator_density modulator_stability startup --out build/crossed; status=$$?; \
+	$(PYTHON) tools/crossed_table.py --run "$(RUN)" && exit $$status
 
 # Tables and plots for the README and datasheet, from the last signoff run
 plots: layout

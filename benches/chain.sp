@@ -17,7 +17,7 @@ channel electrode to bitstream gain and supply current
 .param reset_cycles=8
 .param cycles=1040
 .option gmin=1e-15
-.option method=gear klu trtol=10
+.option method=gear klu
 .csparam tstart={(cycles-1024)*period}
 .csparam tstop={(cycles+0.75)*period}
 

@@ -8,7 +8,7 @@ modulator bitstream density at a DC input
 
 * Gear integration, because the trapezoidal rule rings from step to step on the switched
 * capacitors at long steps and moves each sample by about 0.7 mV
-.option method=gear klu trtol=10
+.option method=gear klu
 .param dc_input=0.2
 .param period=1.5625u
 .param settle_cycles=8

@@ -19,7 +19,7 @@ channel SNDR with a -3 dBFS tone at the electrodes over 4,096 cycles
 .option gmin=1e-15
 * Gear integration, because the trapezoidal rule rings from step to step on the switched
 * capacitors at long steps and moves each sample by about 0.7 mV
-.option method=gear klu trtol=10
+.option method=gear klu
 .csparam tstop={(cycles+0.75)*period}
 
 * SUPPLIES AND REFERENCES

@@ -8,7 +8,7 @@ modulator SNDR with a -3 dBFS tone over 4,096 cycles
 
 * Gear integration, because the trapezoidal rule rings from step to step on the switched
 * capacitors at long steps and moves each sample by about 0.7 mV
-.option method=gear klu trtol=10
+.option method=gear klu
 .param amplitude=0.2832
 .param frequency=1093.75
 .param period=1.5625u
