@@ -6,7 +6,7 @@ What the crossings showed:
 
 - The front end compresses at full scale wherever its PMOS input pair has a low threshold: at every ff and fs crossing except ff at 1.98 V and 0 C, and at tt at 1.98 V and 70 C. It is the same defect that the project's row fe_hd3 holds open at the locked corners. At ff, 1.62 V, 70 C with typical passives the fundamental itself falls to 38.94 dB, below the gain row's 39 dB. Both cases are listed in signoff/pending and wait for the front end's repair.
 - At sf, 1.62 V, 0 C the OTA inputs first did not reach VCM within the 1 ms power-up reset, and frontend_powerup read 14.6 ms against 10 ms. The reset switch passed VCM with about 0.7 V of VSG, and the decode of VRES left RSTB low after the reset. The reset switch is now an lvt device and the decode trips near 1 V, and the crossing reads 0.025 ms (doc/failures.md).
-- Every other figure meets its row: the high-pass corner (trim codes 6 and 7), both front-end phase margins, the density error of the modulator at half of full scale, the integrators' phase margins and the bias start-up. No strobe was left undecided, and the longest decision was 6.8 ns (fs, 1.62 V, 0 C). One density run (ff, 1.62 V, 70 C, dc_input 0.5) had one BS transition at a rising CLK edge. The density runs of this record used trtol=10, under which the solution stepped across the strobe's fall in two coarse steps and the SR latch flipped. trtol is back at its default, and the run at that crossing with the default gives no late edge (see below).
+- Every other figure meets its row: the high-pass corner (trim codes 6 and 7), both front-end phase margins, the density error of the modulator at half of full scale, the integrators' phase margins and the bias start-up. No strobe was left undecided, and the longest decision was 6.8 ns (fs, 1.62 V, 0 C). One density run (ff, 1.62 V, 70 C, dc_input 0.5) had one BS transition at a rising CLK edge. The density runs of this record used trtol=10, under which the solution stepped across the strobe's fall in two coarse steps and the SR latch flipped. trtol is back at its default, and the same run with the default on 6d10c85 gives no late edge and a density error of 0.0488 %.
 
 <!-- crossed-corner table: written by tools/crossed_table.py from the files of a signoff sim run -->
 Figures from run: make crossed on 60b6660.
