@@ -40,7 +40,11 @@ RRSTN rstnd rstn 1k
 * Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
 * With the 40 ns step alone the implicit integration damps the regeneration of a small imbalance and
 * holds the latch balanced through the whole strobe, which no real latch does.
-VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period} 0) r=0 td={period}
+* A second set at the rising CLK edge keeps the step short while the strobe falls and the comparator
+* precharges, because a 0.42 ns step across those events once flipped the SR latch.
+VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period/2} 0 {period/2+0.25e-9} 1
++ {period/2+0.5e-9} 0 {period/2+0.75e-9} 1 {period/2+1.0e-9} 0 {period/2+1.25e-9} 1 {period/2+1.5e-9} 0
++ {period/2+2e-9} 1 {period/2+3e-9} 0 {period} 0) r=0 td={period}
 RBRK brk 0 1meg
 
 * TRIM CODE

@@ -130,10 +130,13 @@ what was done, and the row or run that now covers it.
    * - CI did not fit its aim: 148 to 242 CPU minutes at 5.3 CPU minutes for a
        1,024-cycle run, before the agreement runs, extraction and flow
      - serious
-     - The 1,024-cycle run was brought down, ``signoff/frontend.toml`` runs
+     - Fewer strobe breakpoints and a 40 ns step limit, the extraction's
+       fingers merged, a binary trim search; ``signoff/frontend.toml`` runs
        beside ``signoff/channel.toml``, and ``.ci/run`` prints its own wall and
        CPU time
-     - The cost table in the README, from the CI run that made the results
+     - The cost table in the README: 177 CPU minutes in CI 58f0d2c, under 180
+       today but not with the model's agreement runs; the 1,024-cycle run takes
+       about 5.7 minutes against 4, so the finding stays open
    * - The front end compresses at full scale at ff and 70 C (third harmonic
        -33 to -43 dB) while the gain row, which reads the fundamental, passes
      - serious

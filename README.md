@@ -11,52 +11,52 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 
 ## Results
 
-Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C.
+Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI 58f0d2c).
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
 Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | status | from | run |
 |---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0623 dB | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| chain | chain.gain_db | 39 to 41 dB | 40.089 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.8554 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0869 dB | tt sample 3 | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.2833 Hz | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.1125 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.51934 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9181 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 61.2332 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 | pass | schematic | CI 08cd280, 2026-12-21 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 sample 1 | pass | schematic | CI 08cd280, 2026-12-21 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI 08cd280, 2026-12-21 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI 08cd280, 2026-12-21 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI 08cd280, 2026-12-21 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI 08cd280, 2026-12-21 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.9144 uA | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI 08cd280, 2026-12-21 |
-| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI 08cd280, 2026-12-21 |
-| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI 08cd280, 2026-12-21 |
-| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
-| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI 08cd280, 2026-12-21 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0.105 ms | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -30.6636 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | 8.6663 mV | ss_cold | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.0912575 % | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI 08cd280, 2026-12-21 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | ff_hot | pass | extracted front end, schematic elsewhere | CI 08cd280, 2026-12-21 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI 08cd280, 2026-12-21 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0018 % | ff_hot | pass | extracted layout | CI 08cd280, 2026-12-21 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.043 dB | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 39.912 dB | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.8298 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0917 dB | tt sample 5 | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3062 Hz | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09647 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.51929 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9285 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 61.2348 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 | pass | schematic | CI 58f0d2c, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.5371 % | tt dc_input=-0.5 sample 4 | pass | schematic | CI 58f0d2c, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI 58f0d2c, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI 58f0d2c, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI 58f0d2c, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI 58f0d2c, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.9149 uA | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI 58f0d2c, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI 58f0d2c, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI 58f0d2c, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -30.742 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | 8.53381 mV | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.0139306 % | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI 58f0d2c, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -5.127 % | ff_hot | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI 58f0d2c, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | pass | extracted layout | CI 58f0d2c, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it
 
 ```
-make          # draws the front end into build/layout/frontend.gds
+make          # draws the front end into build/layout/frontend.gds and writes the netlist its benches simulate
 make check    # signoff run on signoff/channel.toml and signoff/frontend.toml at once, each with its own log
 make test     # the project's own tests (pytest); this is the README's test command
 ```
@@ -69,26 +69,35 @@ Two planted faults are patches applied to a copy of the project, each of which s
 
 ## Simulation cost
 
-Each ngspice run takes one thread, and signoff spreads the runs over the cores. The 1,024-cycle modulator run is the unit of cost. It uses Gear integration with KLU, an adaptive step up to 20 ns, breakpoints on the clock edges and in the first nanoseconds of each strobe, and saves only the measured nodes. The table is written by `tools/cost_table.py` from the run folders of the named CI run, and gives each run's wall time inside that run, where up to eight runs share the machine, so a run alone is faster.
+Each ngspice run takes one thread, and signoff spreads the runs over the cores. The 1,024-cycle modulator run is the unit of cost. It uses Gear integration with KLU, an adaptive step up to 40 ns, breakpoints on the clock edges, seven in the first 6 ns of each strobe and eight in the 3 ns after each rising edge, and saves only the measured nodes. The table is written by `tools/cost_table.py` from the run folders of the named CI run, and gives each run's wall time inside that run. With one thread a run and no more runs than cores, a run's wall time is close to its CPU time, and a run alone is faster.
 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
 | Configuration | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|---|
-| channel | modulator_density | 20 | 942 | 190.1 |
-| channel | chain | 3 | 2210 | 110.1 |
-| channel | frontend_gain | 23 | 159 | 36.3 |
-| channel | frontend_drift | 3 | 428 | 20.4 |
-| channel | frontend_noise | 3 | 364 | 13.3 |
-| channel | frontend_highpass | 11 | 96 | 12.4 |
-| channel | frontend_stability | 1 | 104 | 1.7 |
-| channel | frontend_powerup | 3 | 33 | 1.6 |
-| channel | modulator_stability | 3 | 12 | 0.5 |
+| channel | modulator_density | 20 | 367 | 115.0 |
+| channel | chain | 3 | 717 | 34.4 |
+| channel | frontend_drift | 3 | 243 | 10.9 |
+| channel | frontend_gain | 23 | 30 | 9.7 |
+| channel | frontend_highpass | 11 | 13 | 2.1 |
+| channel | frontend_noise | 3 | 39 | 1.7 |
+| channel | frontend_powerup | 3 | 17 | 0.8 |
+| channel | modulator_stability | 3 | 9 | 0.3 |
+| channel | frontend_stability | 1 | 18 | 0.3 |
 | channel | startup | 3 | 2 | 0.1 |
-| frontend | frontend_matching | 3 | 65 | 2.3 |
-| all | | | | 388.9 |
+| frontend | frontend_matching | 3 | 28 | 1.0 |
+| all | | | | 176.3 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI 08cd280, a fresh clone with an empty HOME) took 69 minutes of wall time and exited 0. Its own CPU figure read 0, because bash's `times` ran inside a command substitution and reported that subshell's children only; `.ci/run` now calls it in its own shell. The runs' wall times above add up to 389 minutes, which bounds the simulations' CPU time from above. Other simulations (the crossed corners and the SNDR records) shared the eight cores for most of that run, so up to thirteen runs competed and each took longer than it would alone. Even so, CI's CPU time is above the 180 minutes it must stay under. Most of it is the 20 modulator_density runs (about 5 CPU minutes each on a quiet machine, against a target of 4) and the three chain runs, which cost several times a density run with the front end's extracted netlist (138 MOS fingers against 54 instances in its schematics). Merging the extraction's parallel fingers in a netlist of the project's own, through signoff's `extracted` key, is the next step to bring it down.
+The whole `.ci/run` of that run (CI 58f0d2c, a fresh clone with an empty HOME and ../shared beside it) took 31 min 55 s of wall time and 176 min 47 s of CPU time, as it printed, and exited 0. Two 4,096-cycle sndr_chain records ran on the same eight cores for all of it, so nine simulations competed for most of the run. The 180 CPU minutes that CI must stay under are met today by 3 minutes, and they will not be once the model's six agreement runs and the flow join CI. At the density runs' 5.75 minutes each those add about 35 minutes, near 215 in all.
+
+The 1,024-cycle modulator run is the unit that sets the total. It takes about 5.7 minutes in CI, against a target of 4. The runs' wall times added up to 389 minutes in CI 08cd280 and to 176 minutes here, after four changes:
+
+- Seven strobe breakpoints instead of thirteen, and a 40 ns step limit in the quiet half periods (about 20 % of a modulator run). Eight breakpoints at the rising edge, added after CI 58f0d2c, give back about 7 %.
+- The front end simulated from its extraction with the parallel fingers and capacitor units merged (`tools/reduce_extraction.py`, 55 transistors instead of 138), through signoff's `extracted` key.
+- A binary trim search of five or six AC sweeps instead of sixteen in every front-end bench.
+- Fewer simulations sharing the machine than in the run before (9 against up to 13).
+
+What remains is transistor evaluation. A 64-cycle profile with the old settings spent 72 % of its time loading the modulator's 207 transistors, at 3.5 iterations for each of 193 timepoints a cycle. trtol=10 would take about 12 % more, but it let a crossed-corner run flip the SR latch at a sampling edge (doc/failures.md).
 
 ## Blocks
 
@@ -100,7 +109,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 | frontend | frontend_ota, frontend_cmfb, two pseudo_resistor elements a side on the taps of a four-part Cf, Cin of 24 units (9.6 pF), Cf of four units in series (100 fF) and CL of 3.75 pF a side, all MIM; drawn by `layout/frontend.py` |
 | frontend_ota | telescopic OTA, pfet_01v8_lvt input pair in weak inversion with its n-well at VDD, long NMOS loads |
 | frontend_cmfb | differential-difference amplifier sensing OUTP and OUTN against VCM, degenerated by strings of twenty res_high_po segments |
-| pseudo_resistor | two PMOS in series with the well at the mid node, a gate follower from the mid node in its own deep n-well, and a reset switch |
+| pseudo_resistor | two PMOS in series with the well at the mid node, a gate follower from the mid node in its own deep n-well, and an lvt reset switch |
 | trim_dac | replica element at a fixed current, a 4-bit DAC on res_high_po, and the servo that biases the gate followers |
 | bias | weak-inversion beta multiplier with start-up, and long-channel output mirrors |
 | modulator | two integrators, comparator, DAC gating, VCM divider, clock_phases |

@@ -21,13 +21,13 @@ The input common mode equals the output common mode, because the pseudo-resistor
 
 The feedback path on each side is two pseudo-resistor elements in series, and each element is two pfet_01v8 devices (0.42/8) in series with the well at their mid node. Cf is four 400 fF MIM capacitors in series (100 fF in all), and every node of the element chain sits on one of their taps. Each device then sees a quarter of the output swing, and no mid node lags the signal. The gate of each element is driven by an lvt NMOS follower whose input is the element's mid node. The follower's body is tied to its source in its own deep n-well, which brings its gain to 0.98, so the element's VSG holds while the output swings and the I-V curve stays odd. Two elements in series also halve the end-junction conduction that would otherwise floor the corner near 1.7 Hz at 70 C.
 
-The follower current comes from VRES, which a servo in trim_dac sets so that a master follower reproduces the gate level of a replica element at about 1 nA, less (code + 1) steps of 25 mV on a 1 Mohm res_high_po. Each step roughly halves the element current. While RSTN is low, VRES is pulled to VDD, a PMOS across each element turns on, and the OTA inputs settle to VCM within a millisecond after power-up. Reset adds about 31 uA to the supply current while RSTN is low (tt).
+The follower current comes from VRES, which a servo in trim_dac sets so that a master follower reproduces the gate level of a replica element at about 1 nA, less (code + 1) steps of 25 mV on a 1 Mohm res_high_po. Each step roughly halves the element current. While RSTN is low, VRES is pulled to VDD, an inverter that trips near 1 V pulls RSTB low, and an lvt PMOS across each element turns on with about 0.7 V of gate drive, so the OTA inputs settle to VCM within 25 us of the end of a 100 us supply ramp at every locked and crossed corner. Reset adds about 31 uA to the supply current while RSTN is low (tt).
 
 The trim search is one file, benches/trim_search.inc, included in the control block of every front-end bench and of the chain bench. An AC run steps the code and keeps the one whose corner lies nearest 1.6 Hz in log terms.
 
 A sustained full-scale tone moves the OTA input common mode by a few millivolts at steady state. That common mode has no feedback but the pseudo-resistors, so it settles with a time constant near 10 s. frontend_drift measures that time constant by AC, runs the transient with and without the tone, and extrapolates the difference to steady state from its level and slope.
 
-The front end's noise is a .noise estimate of the extracted front end with the modulator's switches static, and its supply current is read at its own supply pin from a second copy of the channel's blocks in the noise bench. The noise efficiency factor uses the front end's own current and the 10 Hz to 5 kHz band. Figures from CI 08cd280:
+The front end's noise is a .noise estimate of the extracted front end with the modulator's switches static, and its supply current is read at its own supply pin from a second copy of the channel's blocks in the noise bench. The noise efficiency factor uses the front end's own current and the 10 Hz to 5 kHz band. Figures from CI 58f0d2c:
 
 | Corner | Noise, 10 Hz to 5 kHz | Density at 10 Hz | at 100 Hz | at 1 kHz | Front-end current | NEF |
 |---|---|---|---|---|---|---|
@@ -41,9 +41,9 @@ The front end runs from the operating point in every bench, because at 50 fA an 
 
 ![Layout of the front end](frontend_layout.png)
 
-`layout/frontend.py` draws the whole front end from rectangles with klayout.db, taking every device size from the schematics, and `make` writes build/layout/frontend.gds. It covers 54,109 um2 (about 219 x 247 um), most of it the MIM array. Cin and Cf come from one array of 400 fF units (14.15 um square), eight by eight with a ring of dummies, in which the Cf units sit in the centre and the two sides' Cin units are interdigitated. The input pair is a common-centroid ABBA/BAAB quad with dummies at both ends, and the NMOS loads and PMOS cascodes are interdigitated. The two sides' routing is mirrored, and the Cf tap risers run beside their own chain's units, so the parasitic load on a tap from anything off its chain is about 21 to 25 fF.
+`layout/frontend.py` draws the whole front end from rectangles with klayout.db, taking every device size from the schematics, and `make` writes build/layout/frontend.gds. It covers 54,236 um2 (about 219 x 248 um), most of it the MIM array. Cin and Cf come from one array of 400 fF units (14.15 um square), eight by eight with a ring of dummies, in which the Cf units sit in the centre and the two sides' Cin units are interdigitated. The input pair is a common-centroid ABBA/BAAB quad with dummies at both ends, and the NMOS loads and PMOS cascodes are interdigitated. The two sides' routing is mirrored, and the Cf tap risers run beside their own chain's units, so the parasitic load on a tap from anything off its chain is about 21 to 25 fF.
 
-The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist that the channel benches simulate. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.001 % against 0.5 %). The PNG is written by `tools/layout_png.py` from the GDS.
+The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist. `tools/reduce_extraction.py` merges that netlist's parallel fingers and capacitor units into multiplied devices and keeps every wire capacitor, and the channel benches simulate the result through signoff's `extracted` key. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.0019 % worst against 0.5 %, CI 58f0d2c). The PNG is written by `tools/layout_png.py` from the GDS.
 
 ## Modulator
 
@@ -55,12 +55,18 @@ Each integrator samples in P1, the CLK-low half, and integrates and takes its DA
 
 `make sndr` records the bitstream of the modulator alone (driven as in modulator_density, through 10 kohm and 4 pF a side) and of the whole channel for 4,096 cycles after the reset release, with a coherent -3 dBFS tone at 1,093.75 Hz (7 periods), at tt and ss_cold. `benches/spectrum.py` samples BS at the rising CLK edges, as the decimator does, and gives the SNDR in the 5 kHz band, the second and third harmonics, and the SNDR of an ideal difference-equation loop with the same gains on the same record.
 
-| Record (schematic) | SNDR | HD2 | HD3 | Ideal loop | Late BS edges | Longest decision |
+| Record | SNDR | HD2 | HD3 | Ideal loop | Late BS edges | Longest decision |
 |---|---|---|---|---|---|---|
-| modulator, tt | 72.2 dB | -85.3 dBc | -79.7 dBc | 70.3 dB | 0 | 1.7 ns |
-| modulator, ss_cold | 65.3 dB | -89.7 dBc | -65.9 dBc | 70.3 dB | 0 | 3.9 ns |
+| modulator, tt (schematic) | 69.9 dB | -85.6 dBc | -80.2 dBc | 70.3 dB | 0 | 2.0 ns |
+| modulator, ss_cold (schematic) | 65.8 dB | -81.4 dBc | -70.7 dBc | 70.3 dB | 0 | 4.3 ns |
+| channel, tt (extracted front end) | CHAIN_TT |
+| channel, ss_cold (extracted front end) | CHAIN_SS |
 
-These records come from `signoff sim sndr/sndr.toml sndr_modulator` on f8bab6d, the benches of `make sndr`, and every strobe of them decided. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases, so the tt record lies within the spread of the ideal loop and the ss_cold record about 5 dB below it, with a third harmonic near -66 dBc. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2. The whole-channel record was started twice and stopped on a loaded machine, once by its run limit and once to free the cores for CI, so no chain SNDR is recorded yet.
+The modulator records come from `signoff sim sndr/sndr.toml sndr_modulator` on 58f0d2c and the channel records from `signoff sim sndr/sndr.toml sndr_chain` on the same commit, the benches of `make sndr`. Every strobe of them decided. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases, so the tt record lies within the spread of the ideal loop and the ss_cold record about 4.5 dB below it, with a third harmonic near -71 dBc. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2.
+
+CHAIN_TEXT
+
+The figures move with the simulator's settings by more than their differences from the ideal loop. With trtol=10 (about 12 % fewer iterations) the modulator gave 72.1 dB at tt and 72.3 dB at ss_cold with the decks of ce1cc16, and with thirteen strobe breakpoints and a 20 ns step it gave 72.2 and 65.3 dB on f8bab6d. trtol is at its default because a looser setting let one crossed-corner run flip the SR latch at a sampling edge (doc/failures.md).
 
 ## Bias
 
@@ -71,35 +77,35 @@ A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at 
 Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI 08cd280, 2026-12-21.
+Figures from run: CI 58f0d2c, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
-| chain_typical | 40.06 |  |  | | dB |
-| chain | 40.06 | 39.93 | 40.09 | | dB |
-| gain | 40.08 | 39.96 | 39.86 | | dB |
-| gain_mismatch | | | | 40.02 to 40.09 (8) | dB |
-| highpass | 1.527 | 1.302 | 1.283 | | Hz |
-| highpass_mismatch | | | | 1.113 to 2.239 (8) | Hz |
-| noise | 6.356 | 6.519 | 6.262 | | uVrms |
-| fe_loop_pm |  | 92.92 |  | | deg |
+| chain_typical | 40.04 |  |  | | dB |
+| chain | 40.04 | 39.91 | 40.06 | | dB |
+| gain | 40.06 | 39.94 | 39.83 | | dB |
+| gain_mismatch | | | | 39.96 to 40.09 (8) | dB |
+| highpass | 1.516 | 1.306 | 2.171 | | Hz |
+| highpass_mismatch | | | | 1.096 to 2.308 (8) | Hz |
+| noise | 6.356 | 6.519 | 6.258 | | uVrms |
+| fe_loop_pm |  | 92.93 |  | | deg |
 | fe_cmfb_pm |  | 61.23 |  | | deg |
-| density | 0.0195 to 0.293 | 0.0488 to 0.293 | 0.0488 to 0.293 | | % |
-| density_mismatch | | | | 0.0488 to 0.293 (8) | % |
+| density | 0.1367 to 0.293 | 0.0488 to 0.2637 | 0.0488 to 0.2246 | | % |
+| density_mismatch | | | | 0.0488 to 0.5371 (8) | % |
 | sd_loop_pm | 69.46 | 69.55 | 68.59 | | deg |
 | sd_cmfb_pm | 76.27 | 76.07 | 76.2 | | deg |
 | startup_time | 2.895 | 5.93 | 0.8829 | | us |
 | startup_current | 0.5027 | 0.4172 | 0.6406 | | uA |
 | supply_current | 17.91 |  |  | | uA |
-| powerup_settle | 0.885 | 0.875 | 0.105 | | ms |
-| fe_hd3 | -66.6 to -40.74 | -74.27 to -51.12 | -57.39 to -30.66 | | dB |
-| input_drift | 7.763 | 8.666 | -0.9786 | | mV |
-| gmin_shift | 0.09126 | 0.1928 | 0.2351 | | % |
+| powerup_settle | 0 | 0 | 0 | | ms |
+| fe_hd3 | -66.61 to -40.84 | -74.13 to -51.22 | -57.43 to -30.74 | | dB |
+| input_drift | 7.622 | 8.534 | -0.3772 | | mV |
+| gmin_shift | 0.4389 | 0.01393 | 0.9586 | | % |
 | late_edges | 0 to 0 | 0 to 0 | 0 to 0 | |  |
 | chain_late_edges | 0 | 0 | 0 | |  |
-| chain_offset | -4.639 | -0.9766 | -4.883 | | % |
+| chain_offset | -4.883 | -4.639 | -5.127 | | % |
 | matching_centroid | 0 |  |  | | um |
-| matching_ratio | 0.0007 | 0 | 0.0018 | | % |
+| matching_ratio | 0.0009 | 0.0001 | 0.0019 | | % |
 <!-- end of results table -->
 
 Noise is a .noise estimate of the front end with its switches static. ngspice's devices are silent in transient, so the modulator's kT/C noise is not in the density or chain figures.
@@ -108,13 +114,12 @@ Noise is a .noise estimate of the front end with its switches static. ngspice's 
 
 ![Bitstream spectrum of the chain at tt](chain_spectrum_tt.png)
 
-The plot is written by `tools/plots.py` from the bitstream of the chain bench at tt in CI 08cd280 (extracted front end, 1,024 cycles, 2 mV tone at 1.25 kHz). A record this short cannot resolve the in-band noise floor, which the model will give.
+The plot is written by `tools/plots.py` from the bitstream of the chain bench at tt in CI 58f0d2c (extracted front end, 1,024 cycles, 2 mV tone at 1.25 kHz). A record this short cannot resolve the in-band noise floor, which the model will give.
 
 ## Known limits of this cut
 
 - The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -30.7 dB at ff, 70 C, 1.62 V, and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The crossed corners show the same compression at fs and 70 C, and the gain at ff, 70 C, 1.62 V with typical passives falls to 38.9 dB (doc/crossed_corners.md).
-- At sf, 1.62 V, 0 C the OTA inputs do not reach VCM within the 1 ms reset after power-up (0.21 V at its end), and they creep toward VCM through the pseudo-resistors, so frontend_powerup reads 14.6 ms against its 10 ms row there. The cause is not found yet, and the case is listed in signoff/pending.
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
-- The record at ss_cold lies about 5 dB below the ideal loop, with a third harmonic near -66 dBc. Integrator 2's slow settling is the main suspect and is not confirmed.
-- With a 20 ns step the implicit integration damps the latch's regeneration, so the modulator benches put breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does.
+- The modulator's record at ss_cold lies about 4.5 dB below the ideal loop, with a third harmonic near -71 dBc. Integrator 2's slow settling is the main suspect and is not confirmed.
+- With a 40 ns step the implicit integration damps the latch's regeneration, so the modulator benches put seven breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does. Eight more in the 3 ns after each rising edge keep the step short while the strobe falls and the comparator precharges. Steps of 0.4 ns there let the SR latch flip at the sampling edge twice in about 70,000 simulated cycles.

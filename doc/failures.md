@@ -70,7 +70,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 
 ## Simulation cost
 
-- **Modulator runs at twice their budget.** A 64-cycle profile of modulator_density at ss_cold (ngspice `rusage`) took 0.46 CPU s a cycle, about 8 minutes for the 1,024-cycle run against 4. It had 193 timepoints a cycle at 3.5 iterations each, and 72 % of the time went into loading the 207 transistors. Of the points, 77 sat in the 16 ns after the falling edge, where thirteen strobe breakpoints each restart the step at a tenth of their spacing, and 65 were held by the 20 ns step limit in the quiet half periods. Seven breakpoints (0.5 ns apart up to 2 ns, then 3, 4 and 6 ns) and a 40 ns step limit take about 20 % of the iterations away, and trtol=10 about 12 % more, with the same integrator swings within 1 %. The bitstreams of the 64 cycles differ in 2 to 8 decisions from the old settings, as any change of step does in a loop that feeds back its own decisions. With trtol=10 the crossed run at ff, 1.62 V, 70 C and dc_input 0.5 gave one BS transition at a rising CLK edge: the solution took steps of 0.38 and 0.62 ns across the strobe's fall, RESETB rose while the strobe still read high, and the SR latch flipped. The old settings had no such edge in the same 24 runs. trtol is back at its default, and the breakpoints and the step limit stay. Runs: 64-cycle profiles of modulator_density at tt and ss_cold with seven sets of options, and make crossed. Runs: 64-cycle profiles of modulator_density at tt and ss_cold with seven sets of options.
+- **Modulator runs at twice their budget.** A 64-cycle profile of modulator_density at ss_cold (ngspice `rusage`) took 0.46 CPU s a cycle, about 8 minutes for the 1,024-cycle run against 4. It had 193 timepoints a cycle at 3.5 iterations each, and 72 % of the time went into loading the 207 transistors. Of the points, 77 sat in the 16 ns after the falling edge, where thirteen strobe breakpoints each restart the step at a tenth of their spacing, and 65 were held by the 20 ns step limit in the quiet half periods. Seven breakpoints (0.5 ns apart up to 2 ns, then 3, 4 and 6 ns) and a 40 ns step limit take about 20 % of the iterations away, and trtol=10 about 12 % more, with the same integrator swings within 1 %. The bitstreams of the 64 cycles differ in 2 to 8 decisions from the old settings, as any change of step does in a loop that feeds back its own decisions. With trtol=10 the crossed run at ff, 1.62 V, 70 C and dc_input 0.5 gave one BS transition at a rising CLK edge: the solution took steps of 0.38 and 0.62 ns across the strobe's fall, RESETB rose while the strobe still read high, and the SR latch flipped. The old settings had no such edge in the same 24 runs. trtol is back at its default, and the breakpoints and the step limit stay. Runs: 64-cycle profiles of modulator_density at tt and ss_cold with seven sets of options, and make crossed.
+- **SR latch flipped at a sampling edge with the default trtol.** The 4,096-cycle sndr_chain record at tt on 58f0d2c had one BS transition 0.2 ns after a rising CLK edge. SETB had set the latch at the falling edge, and within one 0.42 ns step the strobe fell from 1.8 to 0.09 V, SETB rose and BS fell, with RESETB high throughout. The same step sizes at the rising edge held with the old settings too, so this is not the breakpoints' doing alone. Eight breakpoints in the 3 ns after each rising edge (0.25 ns apart up to 1.5 ns, then 2 and 3 ns) keep the step there near 0.1 ns, at about 7 % more iterations. Runs: sndr_chain at tt and ss_cold on 58f0d2c, and a 64-cycle profile of modulator_density at tt. Runs: 64-cycle profiles of modulator_density at tt and ss_cold with seven sets of options.
 - **Trim search took most of a front-end run.** The sixteen AC sweeps took 62 CPU s in the ss_cold highpass deck, the codes where the elements are nearly off being the slowest. A binary search from codes 7 and 8 needs five or six sweeps, and the whole highpass run of that deck took 26 s. Runs: frontend_highpass at ss_cold over 8 samples, old and new search.
 - **A trim sweep solved to a flat 34 dB.** In that run, sample 2's sweep at code 4 gave a flat 34 dB response from 0.01 Hz to 1 kHz, which reads as a corner below 0.01 Hz, between 6.0 Hz at code 3 and 1.3 Hz at code 5. The same deck with KLU gave 2.69 Hz at code 4, so Sparse 1.3 had failed on that matrix. The sixteen-sweep search had passed over it, but the first binary search took code 3 and read 6.0 Hz, outside the 5 Hz limit of highpass_mismatch. A sweep whose gain at 1 kHz is more than 3 dB from 40 dB is now taken as a failed solve, and the search then sweeps every code and passes over the failed ones. KLU is not used in the front-end decks, because the same trim search took over four times as long with it. Runs: frontend_highpass at ss_cold over 8 samples, and the deck of sample 2 with every code printed, with Sparse 1.3 and with KLU.
 - **Extracted front end 1.6 times the cost of its schematic.** Magic's netlist holds 138 transistor fingers, 102 capacitor units and 1,331 wire capacitors, against 54 transistor instances in the schematics, and a 48-cycle chain run at ss_cold took 53 s of analysis against 33 s with the schematic front end. `tools/reduce_extraction.py` merges the parallel fingers and units into devices with m (55 transistors and 14 capacitors), keeps every wire capacitor, and is the netlist that signoff simulates through the `extracted` key. fe_loop_pm and fe_cmfb_pm at ss_cold read 92.91 and 61.23 deg on it, against 92.92 and 61.23 deg on Magic's netlist. Runs: 48-cycle chain runs at ss_cold, and frontend_stability at ss_cold on both netlists.
