@@ -11,46 +11,46 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 
 ## Results
 
-Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI 58f0d2c).
+Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI fa4c01f).
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
 Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | status | from | run |
 |---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.043 dB | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| chain | chain.gain_db | 39 to 41 dB | 39.912 dB | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.8298 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0917 dB | tt sample 5 | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3062 Hz | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09647 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.51929 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9285 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 61.2348 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 | pass | schematic | CI 58f0d2c, 2026-12-21 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.5371 % | tt dc_input=-0.5 sample 4 | pass | schematic | CI 58f0d2c, 2026-12-21 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI 58f0d2c, 2026-12-21 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI 58f0d2c, 2026-12-21 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI 58f0d2c, 2026-12-21 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI 58f0d2c, 2026-12-21 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.9149 uA | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI 58f0d2c, 2026-12-21 |
-| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI 58f0d2c, 2026-12-21 |
-| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI 58f0d2c, 2026-12-21 |
-| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
-| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI 58f0d2c, 2026-12-21 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -30.742 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | 8.53381 mV | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.0139306 % | ss_cold | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI 58f0d2c, 2026-12-21 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -5.127 % | ff_hot | pass | extracted front end, schematic elsewhere | CI 58f0d2c, 2026-12-21 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI 58f0d2c, 2026-12-21 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | pass | extracted layout | CI 58f0d2c, 2026-12-21 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0476 dB | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 39.8929 dB | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.8298 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0917 dB | tt sample 5 | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3062 Hz | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09647 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.51929 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9285 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 61.2348 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 | pass | schematic | CI fa4c01f, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | pass | schematic | CI fa4c01f, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI fa4c01f, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI fa4c01f, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI fa4c01f, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI fa4c01f, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.9161 uA | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI fa4c01f, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI fa4c01f, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI fa4c01f, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -30.742 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | 8.53381 mV | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.0139306 % | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI fa4c01f, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -5.127 % | ff_hot | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI fa4c01f, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | pass | extracted layout | CI fa4c01f, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it
@@ -74,30 +74,30 @@ Each ngspice run takes one thread, and signoff spreads the runs over the cores. 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
 | Configuration | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|---|
-| channel | modulator_density | 20 | 367 | 115.0 |
-| channel | chain | 3 | 717 | 34.4 |
-| channel | frontend_drift | 3 | 243 | 10.9 |
-| channel | frontend_gain | 23 | 30 | 9.7 |
-| channel | frontend_highpass | 11 | 13 | 2.1 |
-| channel | frontend_noise | 3 | 39 | 1.7 |
-| channel | frontend_powerup | 3 | 17 | 0.8 |
-| channel | modulator_stability | 3 | 9 | 0.3 |
-| channel | frontend_stability | 1 | 18 | 0.3 |
+| channel | modulator_density | 20 | 437 | 133.8 |
+| channel | chain | 3 | 787 | 38.2 |
+| channel | frontend_drift | 3 | 249 | 11.1 |
+| channel | frontend_gain | 23 | 31 | 9.8 |
+| channel | frontend_highpass | 11 | 13 | 2.0 |
+| channel | frontend_noise | 3 | 32 | 1.4 |
+| channel | frontend_powerup | 3 | 20 | 0.9 |
+| channel | modulator_stability | 3 | 10 | 0.4 |
+| channel | frontend_stability | 1 | 16 | 0.3 |
 | channel | startup | 3 | 2 | 0.1 |
-| frontend | frontend_matching | 3 | 28 | 1.0 |
-| all | | | | 176.3 |
+| frontend | frontend_matching | 3 | 31 | 1.1 |
+| all | | | | 199.1 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI 58f0d2c, a fresh clone with an empty HOME and ../shared beside it) took 31 min 55 s of wall time and 176 min 47 s of CPU time, as it printed, and exited 0. Two 4,096-cycle sndr_chain records ran on the same eight cores for all of it, so nine simulations competed for most of the run. The 180 CPU minutes that CI must stay under are met today by 3 minutes, and they will not be once the model's six agreement runs and the flow join CI. At the density runs' 5.75 minutes each those add about 35 minutes, near 215 in all.
+The whole `.ci/run` of that run (CI fa4c01f, a fresh clone with an empty HOME and ../shared beside it) took 35 min 47 s of wall time and 199 min 41 s of CPU time, as it printed, and exited 0. Two 4,096-cycle SNDR records ran on the same eight cores for most of it, so nine to eleven simulations competed. CI's CPU time is above the 180 minutes it must stay under, and the model's six agreement runs and the flow will add about 45 minutes more. The run before it (CI 58f0d2c, without the rising-edge breakpoints and with the same sharing) took 176 min 47 s.
 
-The 1,024-cycle modulator run is the unit that sets the total. It takes about 5.7 minutes in CI, against a target of 4. The runs' wall times added up to 389 minutes in CI 08cd280 and to 176 minutes here, after four changes:
+The 1,024-cycle modulator run is the unit that sets the total. It takes about 6.7 minutes in CI, against a target of 4. The runs' wall times added up to 389 minutes in CI 08cd280 and to 199 minutes here, after these changes:
 
-- Seven strobe breakpoints instead of thirteen, and a 40 ns step limit in the quiet half periods (about 20 % of a modulator run). Eight breakpoints at the rising edge, added after CI 58f0d2c, give back about 7 %.
+- Seven strobe breakpoints instead of thirteen, and a 40 ns step limit in the quiet half periods (about 20 % of a modulator run). Eight breakpoints at the rising edge give back about 7 %, because without them a coarse step flipped the SR latch at a sampling edge (doc/failures.md).
 - The front end simulated from its extraction with the parallel fingers and capacitor units merged (`tools/reduce_extraction.py`, 55 transistors instead of 138), through signoff's `extracted` key.
 - A binary trim search of five or six AC sweeps instead of sixteen in every front-end bench.
-- Fewer simulations sharing the machine than in the run before (9 against up to 13).
+- Fewer simulations sharing the machine than in CI 08cd280 (up to 11 against up to 13).
 
-What remains is transistor evaluation. A 64-cycle profile with the old settings spent 72 % of its time loading the modulator's 207 transistors, at 3.5 iterations for each of 193 timepoints a cycle. trtol=10 would take about 12 % more, but it let a crossed-corner run flip the SR latch at a sampling edge (doc/failures.md).
+What remains is transistor evaluation. A 64-cycle profile with the old settings spent 72 % of its time loading the modulator's 207 transistors, at 3.5 iterations for each of 193 timepoints a cycle. trtol=10 would take about 12 % off, but it also let a crossed-corner run flip the SR latch.
 
 ## Blocks
 

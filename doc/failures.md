@@ -67,6 +67,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Chain run past its limit on the extracted front end.** A 1,024-cycle chain run at ss_cold stopped at its 20-minute limit on a loaded machine. The extracted front end holds 138 MOS fingers against 54 instances in its schematic, and 144-cycle probes at ss_cold took 1.24 s a cycle against 0.83 s with the schematic front end. The chain's limit is now 45 minutes. Merging parallel fingers in a netlist of the project's own, through signoff's `extracted` key, is the way to bring the cost back. Runs: chain at ss_cold, and 144-cycle chain runs with and without `--schematic`.
 - **SNDR records stopped by their run limits.** With the crossed corners and CI sharing the machine, the 4,096-cycle sndr_modulator runs passed their 30-minute limit, and the sndr_chain runs were stopped at 70 minutes to leave CI the cores, so no whole-channel record exists yet. The limits are now 90 and 240 minutes. Runs: make sndr at tt and ss_cold.
 
+- **Channel SNDR 5 to 9 dB below the ideal loop, open.** The 4,096-cycle sndr_chain records gave 63.0 and 64.2 dB at tt and ss_cold on e3374b2, and 61.5 and 65.2 dB on fa4c01f, against 70.3 dB for the ideal loop and 68.8 and 66.6 dB for the modulator alone. On e3374b2 the bitstream's mean moved from -0.04 over the whole record to -0.09 over its second half, so the front end was still settling from reset, and the power-up repair removed that drift (mean +0.005 in a 2,048-cycle run). Two 2,048-cycle diagnostic runs outside the product, one with the front end's VCM from an ideal source and one with ideal buffers between the front end and the modulator, gave no better SNDR than the channel as built, so neither the shared VCM nor the sampling kick sets it. At tt the third harmonic of the record (-65.4 dBc) matches the front end's own compression (frontend_gain's -56.7 dB at full scale, about -63 dB at -3 dBFS), which is the open row fe_hd3. Runs: sndr_chain at tt and ss_cold on e3374b2, 58f0d2c and fa4c01f, and the three 2,048-cycle diagnostic decks at tt.
 
 ## Simulation cost
 
