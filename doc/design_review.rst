@@ -134,9 +134,10 @@ what was done, and the row or run that now covers it.
        fingers merged, a binary trim search; ``signoff/frontend.toml`` runs
        beside ``signoff/channel.toml``, and ``.ci/run`` prints its own wall and
        CPU time
-     - The cost table in the README: 200 CPU minutes in CI fa4c01f against
-       180, before the model's agreement runs; the 1,024-cycle run takes about
-       6.7 minutes against 4, so the finding stays open
+     - The cost table in the README: 200 CPU minutes in CI fa4c01f on a
+       shared machine and 185 alone (CI c8b6d58) against 180, before the
+       model's agreement runs; the 1,024-cycle run takes about 6.7 minutes
+       against 4, so the finding stays open
    * - The front end compresses at full scale at ff and 70 C (third harmonic
        -33 to -43 dB) while the gain row, which reads the fundamental, passes
      - serious

@@ -88,7 +88,7 @@ Each ngspice run takes one thread, and signoff spreads the runs over the cores. 
 | all | | | | 199.1 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI fa4c01f, a fresh clone with an empty HOME and ../shared beside it) took 35 min 47 s of wall time and 199 min 41 s of CPU time, as it printed, and exited 0. Two 4,096-cycle SNDR records ran on the same eight cores for most of it, so nine to eleven simulations competed. CI's CPU time is above the 180 minutes it must stay under, and the model's six agreement runs and the flow will add about 45 minutes more. The run before it (CI 58f0d2c, without the rising-edge breakpoints and with the same sharing) took 176 min 47 s.
+The whole `.ci/run` of that run (CI fa4c01f, a fresh clone with an empty HOME and ../shared beside it) took 35 min 47 s of wall time and 199 min 41 s of CPU time, as it printed, and exited 0. Two 4,096-cycle SNDR records ran on the same eight cores for most of it, so nine to eleven simulations competed. CI's CPU time is above the 180 minutes it must stay under, and the model's six agreement runs and the flow will add about 45 minutes more. The run before it (CI 58f0d2c, without the rising-edge breakpoints and with the same sharing) took 176 min 47 s, and the run after it (CI c8b6d58, which changed only documents, alone on the machine) took 32 min 40 s of wall time and 185 min 20 s of CPU time.
 
 The 1,024-cycle modulator run is the unit that sets the total. It takes about 6.7 minutes in CI, against a target of 4. The runs' wall times added up to 389 minutes in CI 08cd280 and to 199 minutes here, after these changes:
 
