@@ -39,10 +39,10 @@ crossed:
 		modulator_density modulator_stability startup --out build/crossed; status=$$?; \
 	$(PYTHON) tools/crossed_table.py --run "$(RUN)" && exit $$status
 
-# Tables and plots for the README and datasheet, from the last signoff run
+# Tables for the README and datasheet from the last signoff run, and plots from make sndr and the layout
 plots: layout
-	$(PYTHON) tools/plots.py --bitstream build/signoff/channel/spec/chain/tt/bitstream.txt \
-		--title "chain at tt, extracted front end, 1,024 cycles, 2 mV tone at 1.25 kHz" --output doc/chain_spectrum_tt.png
+	$(PYTHON) tools/plots.py --bitstream build/sndr/spec/sndr_chain/tt/bitstream.txt --cycles 4096 \
+		--title "whole channel at tt, extracted front end, 4,096 cycles, -3 dBFS at 1,093.75 Hz" --output doc/chain_spectrum_tt.png
 	$(PYTHON) tools/layout_png.py build/layout/frontend.gds doc/frontend_layout.png --size 600
 
 results:

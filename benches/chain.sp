@@ -15,10 +15,14 @@ channel electrode to bitstream gain and supply current
 .param search=1
 .param period=1.5625u
 .param reset_cycles=8
-.param cycles=1040
+.param cycles=528
 .option gmin=1e-15
-.option method=gear klu
-.csparam tstart={(cycles-1024)*period}
+.option method=gear klu chgtol=1e-13
+* chgtol is the charge below which the truncation-error test stops scaling with the charge. At 1e-13 C
+* (100 fF at 1 V) the step is no longer set by the fF-level charges of the logic nodes, whose edges
+* the breakpoints and Newton's convergence already follow; the sampling and integrating capacitors
+* settle within each half period, so their transferred charge does not depend on the step path.
+.csparam tstart={(cycles-512)*period}
 .csparam tstop={(cycles+0.75)*period}
 
 * SUPPLIES AND REFERENCES
@@ -38,13 +42,14 @@ RRSTN rstnd rstn 1k
 
 * STROBE BREAKPOINTS
 * Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
-* With the 40 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* With the 80 ns step alone the implicit integration damps the regeneration of a small imbalance and
 * holds the latch balanced through the whole strobe, which no real latch does.
 * A second set at the rising CLK edge keeps the step short while the strobe falls and the comparator
 * precharges, because a 0.42 ns step across those events once flipped the SR latch.
-VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period/2} 0 {period/2+0.25e-9} 1
-+ {period/2+0.5e-9} 0 {period/2+0.75e-9} 1 {period/2+1.0e-9} 0 {period/2+1.25e-9} 1 {period/2+1.5e-9} 0
-+ {period/2+2e-9} 1 {period/2+3e-9} 0 {period} 0) r=0 td={period}
+* ngspice restarts the step after a breakpoint at a tenth of the gap to the next one and at most doubles
+* it from there, so no step exceeds 0.4 of its gap: 0.2 ns in the first 1.5 ns after the rising edge.
+VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period/2} 0 {period/2+0.5e-9} 1
++ {period/2+1.0e-9} 0 {period/2+1.5e-9} 1 {period/2+2e-9} 0 {period/2+3e-9} 1 {period} 0) r=0 td={period}
 RBRK brk 0 1meg
 
 * TRIM CODE
@@ -58,7 +63,7 @@ RT1 t1d trim1 1k
 RT0 t0d trim0 1k
 
 * ELECTRODES
-* 2 mV differential at 1.25 kHz, two periods in the 1,024-cycle window
+* 2 mV differential at 1.25 kHz, one whole period in the 512-cycle window
 VSIGP sigp 0 dc 0 ac 0.5 sin(0 1m 1250)
 VSIGN sign 0 dc 0 ac 0.5 180 sin(0 -1m 1250)
 RSP sigp ep 10k
@@ -84,7 +89,7 @@ echo "trim_code = $&best_code"
 alterparam search = 0
 reset
 save v(clk) v(bs) i(VDD) v(xch.xmod.strobe) v(xch.xmod.xcmp.setb) v(xch.xmod.xcmp.resetb)
-tran 5n $&tstop 0 40n
+tran 5n $&tstop 0 80n
 let idd = -i(VDD)
 meas tran idd_avg avg idd from=$&tstart to=$&tstop
 let idd_ua = idd_avg*1e6

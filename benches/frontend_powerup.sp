@@ -23,7 +23,8 @@ VREFN refn 0 0.47
 RREFN refn vrefn 50
 
 * CLOCK STOPPED IN P1
-VCLK clkd 0 {vdd}
+* CLK low is the sampling phase, so the front end drives integrator 1's sampling capacitors, its load in use
+VCLK clkd 0 0
 RCLK clkd clk 1k
 VRSTN rstnd 0 pwl(0 {search*vdd} 1m {search*vdd} 1.001m {vdd})
 RRSTN rstnd rstn 1k

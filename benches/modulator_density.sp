@@ -8,7 +8,11 @@ modulator bitstream density at a DC input
 
 * Gear integration, because the trapezoidal rule rings from step to step on the switched
 * capacitors at long steps and moves each sample by about 0.7 mV
-.option method=gear klu
+.option method=gear klu chgtol=1e-13
+* chgtol is the charge below which the truncation-error test stops scaling with the charge. At 1e-13 C
+* (100 fF at 1 V) the step is no longer set by the fF-level charges of the logic nodes, whose edges
+* the breakpoints and Newton's convergence already follow; the sampling and integrating capacitors
+* settle within each half period, so their transferred charge does not depend on the step path.
 .param dc_input=0.2
 .param period=1.5625u
 .param settle_cycles=8
@@ -32,13 +36,14 @@ RRST rst0 rstn 1k
 
 * STROBE BREAKPOINTS
 * Breakpoints in the first nanoseconds of every strobe keep the step short while the latch regenerates.
-* With the 40 ns step alone the implicit integration damps the regeneration of a small imbalance and
+* With the 80 ns step alone the implicit integration damps the regeneration of a small imbalance and
 * holds the latch balanced through the whole strobe, which no real latch does.
 * A second set at the rising CLK edge keeps the step short while the strobe falls and the comparator
 * precharges, because a 0.42 ns step across those events once flipped the SR latch.
-VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period/2} 0 {period/2+0.25e-9} 1
-+ {period/2+0.5e-9} 0 {period/2+0.75e-9} 1 {period/2+1.0e-9} 0 {period/2+1.25e-9} 1 {period/2+1.5e-9} 0
-+ {period/2+2e-9} 1 {period/2+3e-9} 0 {period} 0) r=0 td={period}
+* ngspice restarts the step after a breakpoint at a tenth of the gap to the next one and at most doubles
+* it from there, so no step exceeds 0.4 of its gap: 0.2 ns in the first 1.5 ns after the rising edge.
+VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period/2} 0 {period/2+0.5e-9} 1
++ {period/2+1.0e-9} 0 {period/2+1.5e-9} 1 {period/2+2e-9} 0 {period/2+3e-9} 1 {period} 0) r=0 td={period}
 RBRK brk 0 1meg
 
 * INPUT
@@ -64,7 +69,7 @@ RTR vdd ib_trim 100k
 set num_threads=1
 save v(clk) v(bs) v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 + v(xmod.strobe) v(xmod.xcmp.setb) v(xmod.xcmp.resetb)
-tran 5n $&tstop 0 40n
+tran 5n $&tstop 0 80n
 let sumcm = (v(xmod.xint1.sump)+v(xmod.xint1.sumn))/2
 let y1 = v(xmod.y1p)-v(xmod.y1n)
 let y2 = v(xmod.y2p)-v(xmod.y2n)
