@@ -47,7 +47,7 @@ RRSTN rstnd rstn 1k
 * A second set at the rising CLK edge keeps the step short while the strobe falls and the comparator
 * precharges, because a 0.42 ns step across those events once flipped the SR latch.
 * ngspice restarts the step after a breakpoint at a tenth of the gap to the next one and at most doubles
-* it from there, so no step exceeds 0.4 of its gap: 0.2 ns in the first 1.5 ns after the rising edge.
+* it from there; with breakpoints 0.5 ns apart the steps stay at 0.22 ns or less in those windows.
 VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period/2} 0 {period/2+0.5e-9} 1
 + {period/2+1.0e-9} 0 {period/2+1.5e-9} 1 {period/2+2e-9} 0 {period/2+3e-9} 1 {period} 0) r=0 td={period}
 RBRK brk 0 1meg

@@ -130,14 +130,16 @@ what was done, and the row or run that now covers it.
    * - CI did not fit its aim: 148 to 242 CPU minutes at 5.3 CPU minutes for a
        1,024-cycle run, before the agreement runs, extraction and flow
      - serious
-     - Fewer strobe breakpoints and a 40 ns step limit, the extraction's
-       fingers merged, a binary trim search; ``signoff/frontend.toml`` runs
-       beside ``signoff/channel.toml``, and ``.ci/run`` prints its own wall and
-       CPU time
-     - The cost table in the README: 200 CPU minutes in CI fa4c01f on a
-       shared machine and 185 alone (CI c8b6d58) against 180, before the
-       model's agreement runs; the 1,024-cycle run takes about 6.7 minutes
-       against 4, so the finding stays open
+     - Fewer strobe breakpoints, chgtol=1e-13 and an 80 ns step limit, the
+       extraction's fingers merged, a binary trim search, and a chain record
+       of one tone period (512 cycles); ``signoff/frontend.toml`` runs beside
+       ``signoff/channel.toml``, and ``.ci/run`` prints its own wall and CPU
+       time
+     - The cost table in the README: 133.6 CPU minutes and 24.5 minutes of
+       wall time in CI f249d79, alone on eight cores, with 4.3 minutes for a
+       1,024-cycle run against 4. The model's six agreement runs and the
+       flow are estimated to bring it to about 170 against 180; that figure
+       is confirmed only when they are in
    * - The front end compresses at full scale at ff and 70 C (third harmonic
        -33 to -43 dB) while the gain row, which reads the fundamental, passes
      - serious

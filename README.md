@@ -11,46 +11,46 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 
 ## Results
 
-Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI fa4c01f).
+Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C and at ff, 0 C, 1.62 V. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI f249d79).
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
 Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | status | from | run |
 |---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0476 dB | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| chain | chain.gain_db | 39 to 41 dB | 39.8929 dB | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.8298 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0917 dB | tt sample 5 | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3062 Hz | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09647 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.51929 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9285 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 61.2348 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | tt dc_input=-0.5 | pass | schematic | CI fa4c01f, 2026-12-21 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | pass | schematic | CI fa4c01f, 2026-12-21 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI fa4c01f, 2026-12-21 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI fa4c01f, 2026-12-21 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI fa4c01f, 2026-12-21 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI fa4c01f, 2026-12-21 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.9161 uA | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI fa4c01f, 2026-12-21 |
-| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI fa4c01f, 2026-12-21 |
-| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI fa4c01f, 2026-12-21 |
-| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
-| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI fa4c01f, 2026-12-21 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -30.742 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | 8.53381 mV | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.0139306 % | ss_cold | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI fa4c01f, 2026-12-21 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -5.127 % | ff_hot | pass | extracted front end, schematic elsewhere | CI fa4c01f, 2026-12-21 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI fa4c01f, 2026-12-21 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | pass | extracted layout | CI fa4c01f, 2026-12-21 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0882 dB | tt sample 5 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09802 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | pass | schematic | CI f249d79, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | pass | schematic | CI f249d79, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI f249d79, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI f249d79, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI f249d79, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI f249d79, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI f249d79, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI f249d79, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI f249d79, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | pass | extracted layout | CI f249d79, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it
@@ -65,39 +65,40 @@ make test     # the project's own tests (pytest); this is the README's test comm
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
-Two planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` and `make plots` rewrite the results tables, the cost table and the plots from the last `make check`.
+Two planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and the drawn layout.
 
 ## Simulation cost
 
-Each ngspice run takes one thread, and signoff spreads the runs over the cores. The 1,024-cycle modulator run is the unit of cost. It uses Gear integration with KLU, an adaptive step up to 40 ns, breakpoints on the clock edges, seven in the first 6 ns of each strobe and eight in the 3 ns after each rising edge, and saves only the measured nodes. The table is written by `tools/cost_table.py` from the run folders of the named CI run, and gives each run's wall time inside that run. With one thread a run and no more runs than cores, a run's wall time is close to its CPU time, and a run alone is faster.
+Each ngspice run takes one thread, and signoff spreads the runs over the cores. The 1,024-cycle modulator run is the unit of cost. It uses Gear integration with KLU, chgtol=1e-13, an adaptive step up to 80 ns, breakpoints on the clock edges, seven in the first 6 ns of each strobe and five in the 3 ns after each rising edge, and saves only the measured nodes. The chain bench records 512 cycles, one whole period of its 1.25 kHz tone. The table is written by `tools/cost_table.py` from the run folders of the named CI run, and gives each run's wall time inside that run. With one thread a run and no more runs than cores, a run's wall time is close to its CPU time, and a run alone is faster.
 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
 | Configuration | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|---|
-| channel | modulator_density | 20 | 437 | 133.8 |
-| channel | chain | 3 | 787 | 38.2 |
-| channel | frontend_drift | 3 | 249 | 11.1 |
-| channel | frontend_gain | 23 | 31 | 9.8 |
-| channel | frontend_highpass | 11 | 13 | 2.0 |
-| channel | frontend_noise | 3 | 32 | 1.4 |
-| channel | frontend_powerup | 3 | 20 | 0.9 |
-| channel | modulator_stability | 3 | 10 | 0.4 |
-| channel | frontend_stability | 1 | 16 | 0.3 |
+| channel | modulator_density | 20 | 286 | 87.0 |
+| channel | chain | 3 | 289 | 14.0 |
+| channel | frontend_drift | 3 | 277 | 13.1 |
+| channel | frontend_gain | 23 | 36 | 11.7 |
+| channel | frontend_highpass | 11 | 14 | 2.4 |
+| channel | frontend_noise | 3 | 41 | 1.9 |
+| channel | frontend_powerup | 3 | 21 | 1.0 |
+| channel | modulator_stability | 3 | 11 | 0.4 |
+| channel | frontend_stability | 1 | 17 | 0.3 |
 | channel | startup | 3 | 2 | 0.1 |
-| frontend | frontend_matching | 3 | 31 | 1.1 |
-| all | | | | 199.1 |
+| frontend | frontend_matching | 3 | 30 | 1.1 |
+| all | | | | 132.8 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI fa4c01f, a fresh clone with an empty HOME and ../shared beside it) took 35 min 47 s of wall time and 199 min 41 s of CPU time, as it printed, and exited 0. Two 4,096-cycle SNDR records ran on the same eight cores for most of it, so nine to eleven simulations competed. CI's CPU time is above the 180 minutes it must stay under, and the model's six agreement runs and the flow will add about 45 minutes more. The run before it (CI 58f0d2c, without the rising-edge breakpoints and with the same sharing) took 176 min 47 s, and the run after it (CI c8b6d58, which changed only documents, alone on the machine) took 32 min 40 s of wall time and 185 min 20 s of CPU time.
+The whole `.ci/run` of that run (CI f249d79, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) took 24 min 30 s of wall time and 133 min 34 s of CPU time, as it printed, and exited 0. The 1,024-cycle modulator runs took 235 to 286 s of wall time each, 4.3 minutes on average, against a target of 4. The model's six agreement runs are 1,024-cycle modulator runs too, about 26 minutes at that rate, and the model's parameter runs, the decimator's benches and the flow are estimated at about 10 minutes more, which would bring CI to about 170 CPU minutes against the limit of 180. That total is an estimate until those runs are in. On a machine with two cores the same work would take at least 67 minutes of wall time (half the CPU time), an estimate that has not been run.
 
-The 1,024-cycle modulator run is the unit that sets the total. It takes about 6.7 minutes in CI, against a target of 4. The runs' wall times added up to 389 minutes in CI 08cd280 and to 199 minutes here, after these changes:
+The runs' wall times added up to 389 minutes in CI 08cd280, to 199 minutes in CI fa4c01f and to 133 minutes here. The changes, in order:
 
-- Seven strobe breakpoints instead of thirteen, and a 40 ns step limit in the quiet half periods (about 20 % of a modulator run). Eight breakpoints at the rising edge give back about 7 %, because without them a coarse step flipped the SR latch at a sampling edge (doc/failures.md).
+- Seven strobe breakpoints instead of thirteen, and a step limit in the quiet half periods (about 20 % of a modulator run).
 - The front end simulated from its extraction with the parallel fingers and capacitor units merged (`tools/reduce_extraction.py`, 55 transistors instead of 138), through signoff's `extracted` key.
 - A binary trim search of five or six AC sweeps instead of sixteen in every front-end bench.
-- Fewer simulations sharing the machine than in CI 08cd280 (up to 11 against up to 13).
+- chgtol=1e-13 and an 80 ns step limit (about 26 % of the iterations of a modulator run), and rising-edge breakpoints 0.5 ns apart instead of 0.25 ns (about 11 % more). With the default chgtol of 1e-14 C the truncation-error test followed the fF-level charges of every logic node and rejected about 6 % of the timepoints. A 64-cycle profile at tt went from 44,194 Newton iterations to 28,913.
+- The chain's record cut from 1,024 to 512 cycles, one whole period of its tone. The two halves of each 1,024-cycle record of CI fa4c01f gave fundamentals within 0.1 % (0.01 dB) of the whole record, and offsets within 0.5 % of full scale.
 
-What remains is transistor evaluation. A 64-cycle profile with the old settings spent 72 % of its time loading the modulator's 207 transistors, at 3.5 iterations for each of 193 timepoints a cycle. trtol=10 would take about 12 % off, but it also let a crossed-corner run flip the SR latch.
+What remains is transistor evaluation: about three quarters of a modulator run's time goes into loading its 207 transistors, each with the kit's body-resistance network.
 
 ## Blocks
 

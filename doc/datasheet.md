@@ -27,13 +27,13 @@ The trim search is one file, benches/trim_search.inc, included in the control bl
 
 A sustained full-scale tone moves the OTA input common mode by a few millivolts at steady state. That common mode has no feedback but the pseudo-resistors, so it settles with a time constant near 10 s. frontend_drift measures that time constant by AC, runs the transient with and without the tone, and extrapolates the difference to steady state from its level and slope.
 
-The front end's noise is a .noise estimate of the extracted front end with the modulator's switches static, and its supply current is read at its own supply pin from a second copy of the channel's blocks in the noise bench. The noise efficiency factor uses the front end's own current and the 10 Hz to 5 kHz band. Figures from CI fa4c01f:
+The front end's noise is a .noise estimate of the extracted front end with the modulator's switches static, and its supply current is read at its own supply pin from a second copy of the channel's blocks in the noise bench. The noise efficiency factor uses the front end's own current and the 10 Hz to 5 kHz band. Figures from CI f249d79:
 
 | Corner | Noise, 10 Hz to 5 kHz | Density at 10 Hz | at 100 Hz | at 1 kHz | Front-end current | NEF |
 |---|---|---|---|---|---|---|
 | tt | 6.36 uVrms | 569 nV/rtHz | 215 nV/rtHz | 88.5 nV/rtHz | 8.04 uA | 9.83 |
 | ss_cold | 6.52 uVrms | 582 nV/rtHz | 221 nV/rtHz | 90.8 nV/rtHz | 6.59 uA | 10.0 |
-| ff_hot | 6.26 uVrms | 561 nV/rtHz | 212 nV/rtHz | 87.2 nV/rtHz | 10.3 uA | 9.59 |
+| ff_hot | 6.25 uVrms | 560 nV/rtHz | 212 nV/rtHz | 87.0 nV/rtHz | 10.3 uA | 9.57 |
 
 The front end runs from the operating point in every bench, because at 50 fA an element needs seconds to settle the inputs. Benches set gmin to 1e-15 S or lower, and frontend_highpass takes the corner again at a tenth of that value to show that gmin does not set it.
 
@@ -43,13 +43,13 @@ The front end runs from the operating point in every bench, because at 50 fA an 
 
 `layout/frontend.py` draws the whole front end from rectangles with klayout.db, taking every device size from the schematics, and `make` writes build/layout/frontend.gds. It covers 54,236 um2 (about 219 x 248 um), most of it the MIM array. Cin and Cf come from one array of 400 fF units (14.15 um square), eight by eight with a ring of dummies, in which the Cf units sit in the centre and the two sides' Cin units are interdigitated. The input pair is a common-centroid ABBA/BAAB quad with dummies at both ends, and the NMOS loads and PMOS cascodes are interdigitated. The two sides' routing is mirrored, and the Cf tap risers run beside their own chain's units, so the parasitic load on a tap from anything off its chain is about 21 to 25 fF.
 
-The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist. `tools/reduce_extraction.py` merges that netlist's parallel fingers and capacitor units into multiplied devices and keeps every wire capacitor, and the channel benches simulate the result through signoff's `extracted` key. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.0019 % worst against 0.5 %, CI fa4c01f). The PNG is written by `tools/layout_png.py` from the GDS.
+The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist. `tools/reduce_extraction.py` merges that netlist's parallel fingers and capacitor units into multiplied devices and keeps every wire capacitor, and the channel benches simulate the result through signoff's `extracted` key. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.0019 % worst against 0.5 %, CI f249d79). The PNG is written by `tools/layout_png.py` from the GDS.
 
 ## Modulator
 
 Integrator 1 samples the front-end output on 250 fF in P1 and integrates onto 1 pF in P2, so its input and DAC gain is 0.25. The same capacitor serves as the DAC capacitor, which keeps the mean charge drawn from the front end small in band. Integrator 2 samples integrator 1 with gain 1 and takes its DAC charge from the quarter taps of the VCM divider (0.845 V and 0.595 V), which gives the DAC half the gain on the same capacitor. Both use a folded-cascode OTA with a 200 um2 nfet_01v8_lvt input pair and a switched-capacitor CMFB referred to VCM. Switches are lvt transmission gates with bottom-plate sampling on the delayed phases.
 
-Each integrator samples in P1, the CLK-low half, and integrates and takes its DAC charge in P2, the CLK-high half. The StrongARM comparator evaluates while P1 is high, when integrator 2 holds its output, and is back in precharge before P2 rises. Its set and reset are gated by the strobe and its latch runs on a strobe two inverters later, so a late regeneration cannot reach the SR latch, and the SR latch holds the decision through P2. The DAC switches therefore see one decision for the whole phase and never overlap, and BS changes a few ns after the falling CLK edge, half a period from the rising edge on which the decimator samples it. The longest decision in the density and chain runs of CI fa4c01f took 2.7 ns at tt, 4.1 ns at ss_cold and 1.0 ns at ff_hot, and 6.8 ns at the crossed corners (fs, 1.62 V, 0 C). RSTN low shorts both integrating capacitors, holds the comparator in precharge and keeps both DAC switches open. A held decision would otherwise apply one DAC polarity every cycle and draw a steady differential current from the front end, which keeps the resulting input offset, multiplied by about 106, once its pseudo-resistors open.
+Each integrator samples in P1, the CLK-low half, and integrates and takes its DAC charge in P2, the CLK-high half. The StrongARM comparator evaluates while P1 is high, when integrator 2 holds its output, and is back in precharge before P2 rises. Its set and reset are gated by the strobe and its latch runs on a strobe two inverters later, so a late regeneration cannot reach the SR latch, and the SR latch holds the decision through P2. The DAC switches therefore see one decision for the whole phase and never overlap, and BS changes a few ns after the falling CLK edge, half a period from the rising edge on which the decimator samples it. The longest decision in the density and chain runs of CI f249d79 took 1.7 ns at tt, 4.0 ns at ss_cold and 1.0 ns at ff_hot, and 7.6 ns at the crossed corners (fs, 1.62 V, 0 C, make crossed on f249d79). No strobe of those runs was left undecided. RSTN low shorts both integrating capacitors, holds the comparator in precharge and keeps both DAC switches open. A held decision would otherwise apply one DAC polarity every cycle and draw a steady differential current from the front end, which keeps the resulting input offset, multiplied by about 106, once its pseudo-resistors open.
 
 ## Converter on transistors
 
@@ -57,16 +57,16 @@ Each integrator samples in P1, the CLK-low half, and integrates and takes its DA
 
 | Record | SNDR | HD2 | HD3 | Ideal loop | Late BS edges | Longest decision |
 |---|---|---|---|---|---|---|
-| modulator, tt (schematic) | 68.8 dB | -84.5 dBc | -73.1 dBc | 70.3 dB | 0 | 1.7 ns |
-| modulator, ss_cold (schematic) | 66.6 dB | -92.5 dBc | -70.2 dBc | 70.3 dB | 0 | 6.0 ns |
-| channel, tt (extracted front end) | 61.5 dB | -70.4 dBc | -65.4 dBc | 70.3 dB | 0 | 1.8 ns |
-| channel, ss_cold (extracted front end) | 65.2 dB | -78.1 dBc | -71.4 dBc | 70.3 dB | 0 | 4.5 ns |
+| modulator, tt (schematic) | 69.9 dB | -90.4 dBc | -77.3 dBc | 70.3 dB | 0 | 1.7 ns |
+| modulator, ss_cold (schematic) | 68.6 dB | -86.9 dBc | -86.2 dBc | 70.3 dB | 0 | 5.7 ns |
+| channel, tt (extracted front end) | 65.7 dB | -77.2 dBc | -71.0 dBc | 70.3 dB | 0 | 1.5 ns |
+| channel, ss_cold (extracted front end) | 64.6 dB | -82.9 dBc | -75.7 dBc | 70.3 dB | 0 | 4.0 ns |
 
-These records come from `signoff sim sndr/sndr.toml sndr_modulator sndr_chain` on fa4c01f, the benches of `make sndr`, and every strobe of them decided. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases. The modulator's records lie 1.5 dB (tt) and 3.7 dB (ss_cold) below it, with a third harmonic near -70 dBc at ss_cold. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2.
+These records come from `make sndr` on f249d79, and every strobe of them decided. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases. The modulator's records lie 0.4 dB (tt) and 1.7 dB (ss_cold) below it. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2.
 
-The channel's records lie 8.8 dB (tt) and 5.1 dB (ss_cold) below the ideal loop, so the whole channel does not come within a few dB of it. At tt the third harmonic is -65.4 dBc against -73.1 dBc for the modulator alone, and it is the front end's own. frontend_gain gives a third harmonic of -56.7 dB for a full-scale tone at tt in CI fa4c01f, which scales to about -63 dB at -3 dBFS. It is the full-scale compression that the row fe_hd3 holds open in signoff/pending, and the channel's SNDR waits for the same repair. Both records meet the 60 dB of the sndr_chain row in sndr/sndr.toml.
+The channel's records lie 4.6 dB (tt) and 5.7 dB (ss_cold) below the ideal loop and 4.2 and 4.0 dB below the modulator alone. At tt the third harmonic is -71.0 dBc against -77.3 dBc for the modulator alone, and it is the front end's own: frontend_gain gives -56.7 dB for a full-scale tone at tt in CI f249d79, about -63 dB at -3 dBFS, which is the compression that the row fe_hd3 holds open in signoff/pending. A second share sits in bin 2 of the record (312 Hz, -72 dBc at tt against -113 dBc for the modulator alone). The record starts 12.5 us after the reset release, and this points at the front end's output offset from the release (about -22 mV at the modulator input), which settles through the high-pass corner: in the tt chain run of CI f249d79, read with the front-end outputs saved, it moved by -3.7 mV/ms over the first 0.8 ms after the release. Both records meet the 60 dB of the sndr_chain row in sndr/sndr.toml.
 
-The figures move with the simulator's settings by a few dB. On 58f0d2c, without the rising-edge breakpoints, the modulator gave 69.9 dB at tt and 65.8 dB at ss_cold, and the channel 64.2 and 62.3 dB with one BS transition at a sampling edge at tt. With trtol=10 (the decks of ce1cc16) the modulator gave 72.1 and 72.3 dB, and with thirteen strobe breakpoints and a 20 ns step 72.2 and 65.3 dB (f8bab6d). trtol is at its default because the looser setting let a crossed-corner run flip the SR latch at a sampling edge (doc/failures.md).
+The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol at its default, a 40 ns step, rising-edge breakpoints 0.25 ns apart) the modulator gave 68.8 and 66.6 dB and the channel 61.5 and 65.2 dB. On 58f0d2c, without the rising-edge breakpoints, the modulator gave 69.9 dB at tt and 65.8 dB at ss_cold. With trtol=10 (the decks of ce1cc16) the modulator gave 72.1 and 72.3 dB, and with thirteen strobe breakpoints and a 20 ns step 72.2 and 65.3 dB (f8bab6d). trtol is at its default because the looser setting let a crossed-corner run flip the SR latch at a sampling edge (doc/failures.md).
 
 ## Bias
 
@@ -77,20 +77,20 @@ A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at 
 Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI fa4c01f, 2026-12-21.
+Figures from run: CI f249d79, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
-| chain_typical | 40.05 |  |  | | dB |
-| chain | 40.05 | 39.89 | 40.05 | | dB |
-| gain | 40.06 | 39.94 | 39.83 | | dB |
+| chain_typical | 40.02 |  |  | | dB |
+| chain | 40.02 | 39.91 | 40.08 | | dB |
+| gain | 40.06 | 39.94 | 39.94 | | dB |
 | gain_mismatch | | | | 39.96 to 40.09 (8) | dB |
-| highpass | 1.516 | 1.306 | 2.171 | | Hz |
-| highpass_mismatch | | | | 1.096 to 2.308 (8) | Hz |
-| noise | 6.356 | 6.519 | 6.258 | | uVrms |
-| fe_loop_pm |  | 92.93 |  | | deg |
-| fe_cmfb_pm |  | 61.23 |  | | deg |
-| density | 0.0195 to 0.293 | 0.0488 to 0.2637 | 0.0195 to 0.1953 | | % |
+| highpass | 1.515 | 1.304 | 2.142 | | Hz |
+| highpass_mismatch | | | | 1.098 to 2.305 (8) | Hz |
+| noise | 6.357 | 6.521 | 6.25 | | uVrms |
+| fe_loop_pm |  | 92.91 |  | | deg |
+| fe_cmfb_pm |  | 59.79 |  | | deg |
+| density | 0.0195 to 0.1074 | 0.1074 to 0.293 | 0.0195 to 0.1953 | | % |
 | density_mismatch | | | | 0.0488 to 0.4395 (8) | % |
 | sd_loop_pm | 69.46 | 69.55 | 68.59 | | deg |
 | sd_cmfb_pm | 76.27 | 76.07 | 76.2 | | deg |
@@ -98,12 +98,12 @@ Figures from run: CI fa4c01f, 2026-12-21.
 | startup_current | 0.5027 | 0.4172 | 0.6406 | | uA |
 | supply_current | 17.92 |  |  | | uA |
 | powerup_settle | 0 | 0 | 0 | | ms |
-| fe_hd3 | -66.61 to -40.84 | -74.13 to -51.22 | -57.43 to -30.74 | | dB |
-| input_drift | 7.622 | 8.534 | -0.3772 | | mV |
-| gmin_shift | 0.4389 | 0.01393 | 0.9586 | | % |
+| fe_hd3 | -66.53 to -41.17 | -74.22 to -51.3 | -57.59 to -33.73 | | dB |
+| input_drift | 7.602 | 8.52 | -8.624 | | mV |
+| gmin_shift | 0.438 | 0.2549 | 0.9337 | | % |
 | late_edges | 0 to 0 | 0 to 0 | 0 to 0 | |  |
 | chain_late_edges | 0 | 0 | 0 | |  |
-| chain_offset | -4.883 | -4.639 | -5.127 | | % |
+| chain_offset | -4.883 | -4.394 | -4.883 | | % |
 | matching_centroid | 0 |  |  | | um |
 | matching_ratio | 0.0009 | 0.0001 | 0.0019 | | % |
 <!-- end of results table -->
@@ -114,12 +114,12 @@ Noise is a .noise estimate of the front end with its switches static. ngspice's 
 
 ![Bitstream spectrum of the chain at tt](chain_spectrum_tt.png)
 
-The plot is written by `tools/plots.py` from the bitstream of the chain bench at tt in CI fa4c01f (extracted front end, 1,024 cycles, 2 mV tone at 1.25 kHz). A record this short cannot resolve the in-band noise floor, which the model will give.
+The plot is written by `tools/plots.py` from the 4,096-cycle record of the whole channel at tt (sndr_chain of `make sndr` on f249d79, extracted front end, -3 dBFS at 1,093.75 Hz), with a 4-term Blackman-Harris window. Its level is in dB of the modulator's reference, so the -3 dBFS tone stands at -4.9 dB.
 
 ## Known limits of this cut
 
-- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -30.7 dB at ff, 70 C, 1.62 V, and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The crossed corners show the same compression at fs and 70 C, and the gain at ff, 70 C, 1.62 V with typical passives falls to 38.9 dB (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) holds the whole channel's SNDR at tt to 61.5 dB, 8.8 dB below the ideal loop.
+- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI f249d79, and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
-- The modulator's record at ss_cold lies about 3.7 dB below the ideal loop, with a third harmonic near -70 dBc. Integrator 2's slow settling is the main suspect and is not confirmed.
-- With an 80 ns step the implicit integration damps the latch's regeneration, so the modulator benches put seven breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does. Five more in the 3 ns after each rising edge keep the step at 0.2 ns or less while the strobe falls and the comparator precharges. Steps of 0.4 ns there let the SR latch flip at the sampling edge twice in about 70,000 simulated cycles.
+- The modulator's record at ss_cold lies 1.7 dB below the ideal loop (make sndr on f249d79). With the earlier step control it lay 3.7 dB below, with a third harmonic near -70 dBc, so that shortfall moved with the simulator's settings; integrator 2's slow settling, once the main suspect, is not confirmed.
+- With an 80 ns step the implicit integration damps the latch's regeneration, so the modulator benches put seven breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does. Five more in the 3 ns after each rising edge keep the step at 0.22 ns or less in the first 1.5 ns (density runs of CI f249d79) while the strobe falls and the comparator precharges. Steps of 0.4 ns there let the SR latch flip at the sampling edge twice in about 70,000 simulated cycles.

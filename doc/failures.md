@@ -26,7 +26,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Odd Cin unit count.** Cin was first written as 25 units, which cannot be placed about a common centroid, and the centroid offset came out at 2.12 um against 0.1 um. Cin is now 22 units. The drawn tap loads (32 to 55 fF from the extraction, against the 12 to 14 fF estimated) raise the gain, so 22 units give 40.2 to 40.4 dB on the extracted front end. Runs: frontend_matching and frontend_gain on the extracted front end.
 - **Power-up settling of 14.6 ms at sf, 1.62 V, 0 C.** The reset switch XM5 passed VCM with about 0.7 V of VSG, and the slow PMOS at 0 C barely conducts there (about 1 nA). The inputs reached 0.21 V by the end of the 1 ms reset and 0.47 V by 15 ms. The reset decode also tripped at 0.56 V and left RSTB at 0.04 V with the trimmed VRES of 0.58 V. XM5 is now a pfet_01v8_lvt (0.6 uA there), with 0.42 um columns beside it for the lvtn spacing. The decode is an lvt PMOS of 1/0.5 against an NMOS of 0.42/4 and trips between 0.91 and 1.46 V over thirteen process, supply and temperature points. The crossing now reads 0.02 ms, and every other corner and crossing reads 0.005 ms at most, counted from the end of the 100 us supply ramp. The lvt junctions leak less at 70 C, and at ff_hot the trim now takes code 6 (2.17 Hz) instead of 7 (1.29 Hz). Drift moved by 0.6 mV at most. Runs: frontend_powerup, frontend_highpass and frontend_drift on the extracted front end, and a decode deck at the thirteen points.
 
-- **Front-end benches held the modulator in P2.** Their clock source, commented as stopping the clock in P1, holds CLK high. That was P1 before the modulator's clocking was turned round, and it is P2 now, so the front end's outputs drove only the open input switches and not integrator 1's 250 fF sampling capacitors. CLK is now held low. fe_cmfb_pm at ss_cold went from 61.2 to 59.8 deg and the noise at tt from 6.52 to 6.36 uVrms. Runs: frontend_stability at ss_cold, frontend_noise and frontend_gain at tt, on the extracted front end.
+- **Front-end benches held the modulator in P2.** Their clock source, commented as stopping the clock in P1, holds CLK high. That was P1 before the modulator's clocking was turned round, and it is P2 now, so the front end's outputs drove only the open input switches and not integrator 1's 250 fF sampling capacitors. CLK is now held low. fe_cmfb_pm at ss_cold went from 61.2 to 59.8 deg, the third harmonic at ff, 70 C, 1.62 V from -30.7 to -33.7 dB, and the noise moved by 0.01 uVrms at most. Runs: frontend_stability at ss_cold, frontend_noise and frontend_gain at tt, on the extracted front end, and CI f249d79 against CI fa4c01f.
 
 ## Front-end layout
 
@@ -48,7 +48,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Balanced latch set and reset at once at ss_cold.** With the 20 ns step, Gear integration holds the StrongARM at its balanced point (0.77 V at ss_cold) for a whole strobe when the input is within about 3 mV, which a comparator deck at 0.05 ns steps does not do (it decides at 10 uV). The balanced latch pulled SETB and RESETB low together, giving Q = QB = 1. The latch-node buffers now have a low threshold (long PMOS), so a balanced latch sets and resets nothing and the SR latch keeps its state. Run: sndr_modulator at ss_cold.
 - **SR latch flipped at the rising edge.** At tt (2,557 us) and ss_cold (3,889.8 us) the decision changed as the strobe ended. Set and reset are now gated by the strobe, the latch runs on a clock two inverters behind it, and inverters drive Q and QB for the DAC gates, which removed the flips from both 4,096-cycle records. Runs: sndr_modulator at tt and ss_cold.
 - **`.option bypass=1` distorted the record.** It cut device evaluation by a third but lowered the tone by 0.3 to 0.6 % and took tt from 69.9 to 65.8 dB. It is not used. Run: sndr_modulator at tt.
-- **ss_cold SNDR 4.5 dB below the ideal loop.** The record at ss_cold gives 65.8 dB (third harmonic -67.8 dBc) against 70.3 dB ideal. Integrator 2's summing node is still 1.5 mV off at the end of P2 in 64-cycle runs, which is the main suspect, but an estimate gives it too little weight in band to explain the third harmonic. Open, and above the 60 dB the record must reach. Run: sndr_modulator at ss_cold.
+- **ss_cold SNDR 4.5 dB below the ideal loop.** The record at ss_cold gives 65.8 dB (third harmonic -67.8 dBc) against 70.3 dB ideal. Integrator 2's summing node is still 1.5 mV off at the end of P2 in 64-cycle runs, which is the main suspect, but an estimate gives it too little weight in band to explain the third harmonic. Open, and above the 60 dB the record must reach. Run: sndr_modulator at ss_cold. With chgtol=1e-13, the 80 ns step and rising-edge breakpoints 0.5 ns apart, the same record gives 68.6 dB (third harmonic -86.2 dBc), 1.7 dB below the ideal loop, so this shortfall moves with the step control and is not confirmed as an effect of the circuit. Run: sndr_modulator at ss_cold on the decks of f249d79.
 
 - **Cascode branch current of 71 nA** gave a low non-dominant pole and about -160 degrees at unity gain with unity feedback, from the same narrow-width mirror error as above. Fixed with the same unit devices. Run: integrator OTA open-loop deck at tt.
 - **DC gain 58.7 dB at ss_cold.** The sinks had only 0.11 V across them and the cascodes were short. A sink diode 8 um long and cascodes of W = 8, L = 2 give 65.8 dB. Run: integrator OTA open-loop deck at ss_cold.
@@ -69,7 +69,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Chain run past its limit on the extracted front end.** A 1,024-cycle chain run at ss_cold stopped at its 20-minute limit on a loaded machine. The extracted front end holds 138 MOS fingers against 54 instances in its schematic, and 144-cycle probes at ss_cold took 1.24 s a cycle against 0.83 s with the schematic front end. The chain's limit is now 45 minutes. Merging parallel fingers in a netlist of the project's own, through signoff's `extracted` key, is the way to bring the cost back. Runs: chain at ss_cold, and 144-cycle chain runs with and without `--schematic`.
 - **SNDR records stopped by their run limits.** With the crossed corners and CI sharing the machine, the 4,096-cycle sndr_modulator runs passed their 30-minute limit, and the sndr_chain runs were stopped at 70 minutes to leave CI the cores, so no whole-channel record exists yet. The limits are now 90 and 240 minutes. Runs: make sndr at tt and ss_cold.
 
-- **Channel SNDR 5 to 9 dB below the ideal loop, open.** The 4,096-cycle sndr_chain records gave 63.0 and 64.2 dB at tt and ss_cold on e3374b2, and 61.5 and 65.2 dB on fa4c01f, against 70.3 dB for the ideal loop and 68.8 and 66.6 dB for the modulator alone. On e3374b2 the bitstream's mean moved from -0.04 over the whole record to -0.09 over its second half, so the front end was still settling from reset, and the power-up repair removed that drift (mean +0.005 in a 2,048-cycle run). Two 2,048-cycle diagnostic runs outside the product, one with the front end's VCM from an ideal source and one with ideal buffers between the front end and the modulator, gave no better SNDR than the channel as built, so neither the shared VCM nor the sampling kick sets it. At tt the third harmonic of the record (-65.4 dBc) matches the front end's own compression (frontend_gain's -56.7 dB at full scale, about -63 dB at -3 dBFS), which is the open row fe_hd3. Runs: sndr_chain at tt and ss_cold on e3374b2, 58f0d2c and fa4c01f, and the three 2,048-cycle diagnostic decks at tt.
+- **Channel SNDR 4 to 9 dB below the ideal loop, open.** The 4,096-cycle sndr_chain records gave 63.0 and 64.2 dB at tt and ss_cold on e3374b2, and 61.5 and 65.2 dB on fa4c01f, against 70.3 dB for the ideal loop and 68.8 and 66.6 dB for the modulator alone. On e3374b2 the bitstream's mean moved from -0.04 over the whole record to -0.09 over its second half, so the front end was still settling from reset, and the power-up repair removed that drift (mean +0.005 in a 2,048-cycle run). Two 2,048-cycle diagnostic runs outside the product, one with the front end's VCM from an ideal source and one with ideal buffers between the front end and the modulator, gave no better SNDR than the channel as built, so neither the shared VCM nor the sampling kick sets it. At tt the third harmonic of the record (-65.4 dBc) matches the front end's own compression (frontend_gain's -56.7 dB at full scale, about -63 dB at -3 dBFS), which is the open row fe_hd3. Runs: sndr_chain at tt and ss_cold on e3374b2, 58f0d2c and fa4c01f, and the three 2,048-cycle diagnostic decks at tt. On f249d79, with the new step control and the front-end benches' clock fixed, the records give 65.7 and 64.6 dB, 4.6 and 5.7 dB below the ideal loop and about 4 dB below the modulator alone. At tt the third harmonic is -71.0 dBc, and bin 2 (312 Hz) holds -72 dBc against -113 dBc for the modulator alone, which points at the front end's output offset from the reset release (about -22 mV at the modulator input) still settling through the high-pass corner during the record. Runs: make sndr on f249d79, and the tt chain deck of CI f249d79 with the front-end outputs saved.
 
 ## Simulation cost
 
@@ -78,3 +78,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Trim search took most of a front-end run.** The sixteen AC sweeps took 62 CPU s in the ss_cold highpass deck, the codes where the elements are nearly off being the slowest. A binary search from codes 7 and 8 needs five or six sweeps, and the whole highpass run of that deck took 26 s. Runs: frontend_highpass at ss_cold over 8 samples, old and new search.
 - **A trim sweep solved to a flat 34 dB.** In that run, sample 2's sweep at code 4 gave a flat 34 dB response from 0.01 Hz to 1 kHz, which reads as a corner below 0.01 Hz, between 6.0 Hz at code 3 and 1.3 Hz at code 5. The same deck with KLU gave 2.69 Hz at code 4, so Sparse 1.3 had failed on that matrix. The sixteen-sweep search had passed over it, but the first binary search took code 3 and read 6.0 Hz, outside the 5 Hz limit of highpass_mismatch. A sweep whose gain at 1 kHz is more than 3 dB from 40 dB is now taken as a failed solve, and the search then sweeps every code and passes over the failed ones. KLU is not used in the front-end decks, because the same trim search took over four times as long with it. Runs: frontend_highpass at ss_cold over 8 samples, and the deck of sample 2 with every code printed, with Sparse 1.3 and with KLU.
 - **Extracted front end 1.6 times the cost of its schematic.** Magic's netlist holds 138 transistor fingers, 102 capacitor units and 1,331 wire capacitors, against 54 transistor instances in the schematics, and a 48-cycle chain run at ss_cold took 53 s of analysis against 33 s with the schematic front end. `tools/reduce_extraction.py` merges the parallel fingers and units into devices with m (55 transistors and 14 capacitors), keeps every wire capacitor, and is the netlist that signoff simulates through the `extracted` key. fe_loop_pm and fe_cmfb_pm at ss_cold read 92.91 and 61.23 deg on it, against 92.92 and 61.23 deg on Magic's netlist. Runs: 48-cycle chain runs at ss_cold, and frontend_stability at ss_cold on both netlists.
+- **Modulator runs still 1.7 times their budget.** CI fa4c01f took 6.7 minutes a 1,024-cycle run and 199 CPU minutes in all (185 alone in CI c8b6d58), against 180 before the model's runs. `rusage` of a 64-cycle modulator_density deck at tt gave 44,194 Newton iterations over 12,214 timepoints, 769 of them rejected, with 74 % of the analysis in device loading and 1,177 equations. Newton iterations of the same deck under other options: trtol=10 40,991; no breakpoints 40,500; an 80 ns step 42,512; reltol=2e-3 38,517; abstol=1e-11 43,928; vntol=1e-5 43,538; maxord=3 45,302; chgtol=3e-14 38,291; chgtol=1e-13 34,718 (2 rejected points); chgtol=1e-13 with the 80 ns step 32,482; and with the rising-edge breakpoints 0.5 ns apart 28,913. reltol was left at its default, because it also sets Newton's tolerance on every node. The integrator swings of these runs agree within 1 %, and after the reset release their decisions match the old settings' up to cycle 55 at tt and to cycle 70 at ss_cold and ff_hot, apart from the first decision after reset at tt, which is taken on a zero input. A set with five strobe breakpoints (0.5, 1, 2, 4 and 6 ns) left one strobe undecided in the crossed density run at ff, 1.62 V, 70 C, dc_input -0.5: on a 0.4 mV input, with steps of 0.27 to 0.6 ns from 1 ns into the strobe, the latch nodes alternated about their balanced level for the whole strobe. The seven strobe breakpoints stay. With them the 24 crossed density runs and the 20 of CI f249d79 had no late edge and no undecided strobe, and the 4,096-cycle modulator records gave 69.9 dB at tt and 68.6 dB at ss_cold. In the density runs of CI f249d79 the steps in the first 1.5 ns after each rising edge stayed at 0.22 ns or less, against the 0.42 ns step that once let the SR latch flip. The chain's record was also cut to 512 cycles, one whole period of its tone. CI f249d79 took 133.6 CPU minutes, at 4.3 minutes a modulator run. Runs: 64-cycle modulator_density decks at tt, ss_cold and ff_hot under twenty-six sets of options, `signoff sim crossed/crossed.toml modulator_density` with five and with seven strobe breakpoints, sndr_modulator at tt and ss_cold, and CI f249d79.
