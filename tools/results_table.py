@@ -83,6 +83,18 @@ def result_text(item):
     return text.split(";")[0][:80], ""
 
 
+def range_text(item):
+    """'A to B over N' from signoff's "; N values from A to B[, K outside]", or '' for a row judged on one value."""
+    if item is None:
+        return ""
+    match = re.search(r"; (\d+) values from (\S+) to ([^\s,]+)(?:, (\d+) outside)?$", item.get("text", ""))
+    if not match:
+        return ""
+    count, low, high, outside = match.groups()
+    text = f"{low} to {high} over {count}"
+    return f"{text}, {outside} outside" if outside else text
+
+
 def open_rows(path, name):
     """Rows of this configuration that the pending list holds open."""
     if not os.path.isfile(path):
@@ -97,15 +109,15 @@ def open_rows(path, name):
 
 
 def table(rows, items, run_name, pending):
-    lines = ["| row | figure | limit | worst | at | status | from | run |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | figure | limit | worst | at | all values | status | from | run |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         item = items.get(row["name"])
         worst, corner = result_text(item)
         status = "stretch" if row.get("stretch") else (item["status"] if item else "not run")
         if status == "fail" and row["name"] in pending:
             status = "open (signoff/pending)"
-        lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {worst} | {corner} | "
+        lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {worst} | {corner} | {range_text(item)} | "
                      f"{status} | {source_text(row, status)} | {run_name} |")
     return "\n".join(lines)
 

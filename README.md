@@ -11,46 +11,46 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 
 ## Results
 
-Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C and at ff, 0 C, 1.62 V. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI f249d79).
+Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. Its "worst" column is the figure that signoff judged nearest either limit, and "all values" gives the range over the corners, samples and points of the row. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C and at ff, 0 C, 1.62 V. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI f249d79).
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
 Verdicts of that run: channel OPEN, frontend PASS.
 
-| row | figure | limit | worst | at | status | from | run |
-|---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0882 dB | tt sample 5 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09802 Hz | tt sample 5 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | pass | schematic | CI f249d79, 2026-12-21 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | pass | schematic | CI f249d79, 2026-12-21 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | pass | schematic | CI f249d79, 2026-12-21 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | pass | schematic | CI f249d79, 2026-12-21 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | pass | schematic | CI f249d79, 2026-12-21 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | pass | schematic | CI f249d79, 2026-12-21 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
-| sndr | model.sndr_db | >= 60 dB | not built |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
-| sndr_stretch | model.sndr_db | >= 66 dB | not run |  | stretch | model | CI f249d79, 2026-12-21 |
-| decimator_bench | decimator.failures | <= 0 | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| flow_violations | flow.violations | <= 0 | not built |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | open (signoff/pending) | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | pass | schematic | CI f249d79, 2026-12-21 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt | pass | extracted layout | CI f249d79, 2026-12-21 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | pass | extracted layout | CI f249d79, 2026-12-21 |
+| row | figure | limit | worst | at | all values | status | from | run |
+|---|---|---|---|---|---|---|---|---|
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0882 dB | tt sample 5 | 39.96 to 40.088 over 8 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09802 Hz | tt sample 5 | 1.098 to 2.3051 over 8 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI f249d79, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI f249d79, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | not built |  |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | not run |  |  | stretch | model | CI f249d79, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI f249d79, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI f249d79, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI f249d79, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it

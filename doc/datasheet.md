@@ -119,6 +119,7 @@ The plot is written by `tools/plots.py` from the 4,096-cycle record of the whole
 ## Known limits of this cut
 
 - The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI f249d79, and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
+- The front-end benches hold CLK low, so that the front end drives integrator 1's sampling capacitors. The stopped modulator has no operating point of use: its integrators' outputs sit near the supply, and the comparator rests balanced with its tail on, drawing up to 0.24 mA from the benches' ideal supply. This does not reach the front end. Under a sustained full-scale tone at ff_hot, the input common mode drifts by -8.6 mV (limit 10 mV), against -0.4 mV before the sampling capacitors were on the outputs (doc/failures.md).
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
 - The modulator's record at ss_cold lies 1.7 dB below the ideal loop (make sndr on f249d79). With the earlier step control it lay 3.7 dB below, with a third harmonic near -70 dBc, so that shortfall moved with the simulator's settings; integrator 2's slow settling, once the main suspect, is not confirmed.

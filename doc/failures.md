@@ -26,7 +26,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Odd Cin unit count.** Cin was first written as 25 units, which cannot be placed about a common centroid, and the centroid offset came out at 2.12 um against 0.1 um. Cin is now 22 units. The drawn tap loads (32 to 55 fF from the extraction, against the 12 to 14 fF estimated) raise the gain, so 22 units give 40.2 to 40.4 dB on the extracted front end. Runs: frontend_matching and frontend_gain on the extracted front end.
 - **Power-up settling of 14.6 ms at sf, 1.62 V, 0 C.** The reset switch XM5 passed VCM with about 0.7 V of VSG, and the slow PMOS at 0 C barely conducts there (about 1 nA). The inputs reached 0.21 V by the end of the 1 ms reset and 0.47 V by 15 ms. The reset decode also tripped at 0.56 V and left RSTB at 0.04 V with the trimmed VRES of 0.58 V. XM5 is now a pfet_01v8_lvt (0.6 uA there), with 0.42 um columns beside it for the lvtn spacing. The decode is an lvt PMOS of 1/0.5 against an NMOS of 0.42/4 and trips between 0.91 and 1.46 V over thirteen process, supply and temperature points. The crossing now reads 0.02 ms, and every other corner and crossing reads 0.005 ms at most, counted from the end of the 100 us supply ramp. The lvt junctions leak less at 70 C, and at ff_hot the trim now takes code 6 (2.17 Hz) instead of 7 (1.29 Hz). Drift moved by 0.6 mV at most. Runs: frontend_powerup, frontend_highpass and frontend_drift on the extracted front end, and a decode deck at the thirteen points.
 
-- **Front-end benches held the modulator in P2.** Their clock source, commented as stopping the clock in P1, holds CLK high. That was P1 before the modulator's clocking was turned round, and it is P2 now, so the front end's outputs drove only the open input switches and not integrator 1's 250 fF sampling capacitors. CLK is now held low. fe_cmfb_pm at ss_cold went from 61.2 to 59.8 deg, the third harmonic at ff, 70 C, 1.62 V from -30.7 to -33.7 dB, and the noise moved by 0.01 uVrms at most. Runs: frontend_stability at ss_cold, frontend_noise and frontend_gain at tt, on the extracted front end, and CI f249d79 against CI fa4c01f.
+- **Front-end benches held the modulator in P2.** Their clock source, commented as stopping the clock in P1, holds CLK high. That was P1 before the modulator's clocking was turned round, and it is P2 now, so the front end's outputs drove only the open input switches and not integrator 1's 250 fF sampling capacitors. CLK is now held low. fe_cmfb_pm at ss_cold went from 61.2 to 59.8 deg, the third harmonic at ff, 70 C, 1.62 V from -30.7 to -33.7 dB, and the noise moved by 0.01 uVrms at most. input_drift at ff_hot went from -0.38 to -8.62 mV, inside its 10 mV but near it. The drift deck read with the input common mode saved shows why. Under the tone, that common mode at ff_hot carries a 0.33 mV peak-to-peak ripple at the tone, against 0.013 mV at ss_cold, and it falls by 1.1 mV over 0.87 s against the silent run, with a 7.6 s time constant. The sampling capacitors now tie the outputs to VCM, and the front end's even-order content at ff_hot, the same nonlinearity as fe_hd3, reaches the input common mode. With the clock stopped, the modulator's operating point is not one of use: both integrators' outputs sit near the supply, and the StrongARM rests balanced (both latch nodes at 0.94 V at ff_hot) with its tail on. The bench's supply then carries 74 uA at tt and 237 uA at ff_hot, against 17.9 uA with the clock running. The supply is an ideal source in these benches, so this current does not reach the front end, whose load is integrator 1's sampling capacitors to VCM. Runs: frontend_stability at ss_cold, frontend_noise and frontend_gain at tt, on the extracted front end, CI f249d79 against CI fa4c01f, and frontend_drift at ss_cold and ff_hot from CI f249d79's decks with the input common mode saved.
 
 ## Front-end layout
 
