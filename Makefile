@@ -4,7 +4,7 @@ PYTHON ?= python3
 # At most six simulations at once: with every core busy each run takes up to half as long again in CPU time
 JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 6 ]; then echo 6; else echo $$cores; fi)
 
-.PHONY: all sim test unit check signoff bench crossed results plots clean
+.PHONY: all sim test unit check signoff bench crossed results plots clean decimator flow
 
 all: layout
 
@@ -13,6 +13,13 @@ sim:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Decimator bench in Icarus and the decimator through the stock flow, outside signoff
+decimator:
+	$(PYTHON) benches/decimator.py
+
+flow:
+	$(PYTHON) flow/flow.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

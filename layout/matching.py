@@ -224,7 +224,7 @@ def spice_number(text):
 
 
 def read_capacitors(text):
-    """Capacitors of a flat netlist: C elements as values and MIM instances as (w, l, multiplier)."""
+    """Capacitors of a flat netlist: C elements as values and MIM instances as (w, l, copies)."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -250,7 +250,8 @@ def read_capacitors(text):
                 w, l = spice_number(params["w"]), spice_number(params["l"])
             except KeyError:
                 raise MeasurementError("MIM instance without w and l: %s" % line)
-            count = spice_number(params.get("m", "1")) * spice_number(params.get("mult", "1"))
+            # mult sizes only the kit's mismatch term; the copies come from m
+            count = spice_number(params.get("m", "1"))
             mim.append((nets[0], nets[1], w, l, count))
     if not mim:
         raise MeasurementError("no MIM capacitor in the netlist")

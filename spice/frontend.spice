@@ -1,8 +1,8 @@
 .subckt frontend VDD VSS INP INN OUTP OUTN VCM VRES IB_FE IB_CMFB
 
 * INPUT CAPACITORS
-XCIP GP INP sky130_fd_pr__cap_mim_m3_1 w=14.15 l=14.15 m=24     $ 24 feedback units, gain near 40 dB with the drawn tap loads, even for a common centroid
-XCIN GN INN sky130_fd_pr__cap_mim_m3_1 w=14.15 l=14.15 m=24
+XCIP GP INP sky130_fd_pr__cap_mim_m3_1 w=14.15 l=14.15 m=24 mult=24     $ 24 feedback units, gain near 40 dB with the drawn tap loads, even for a common centroid
+XCIN GN INN sky130_fd_pr__cap_mim_m3_1 w=14.15 l=14.15 m=24 mult=24
 
 * FEEDBACK
 * Cf is four equal capacitors in series with every node of the element chain on a tap

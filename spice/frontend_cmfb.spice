@@ -1,7 +1,7 @@
 .subckt frontend_cmfb VDD VSS OUTP OUTN VCM VCTRL IBIAS
 
 * BIAS
-XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2    $ 0.5 uA in 0.25 uA units
+XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2    $ 0.5 uA in 0.25 uA units
 
 * TAILS
 XMT1 SA IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

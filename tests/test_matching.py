@@ -86,6 +86,15 @@ def test_ratio_mismatch_is_the_same_with_sides_swapped(tmp_path):
     assert mismatch == pytest.approx(100 * 4 / 82)
 
 
+def test_mult_does_not_add_capacitance(tmp_path):
+    text = open(os.path.join(CASES, "ratio_known.spice")).read().replace("m=20", "m=20 mult=20")
+    path = tmp_path / "mult.spice"
+    path.write_text(text)
+    mismatch, ratios = matching.netlist_ratio(str(path), unit_value)
+    assert ratios[0] == pytest.approx(80.0)
+    assert mismatch == pytest.approx(100 * 4 / 82)
+
+
 def test_garbled_netlist_fails():
     with pytest.raises(matching.MeasurementError):
         matching.netlist_ratio(os.path.join(CASES, "ratio_garbled.spice"), unit_value)

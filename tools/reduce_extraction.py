@@ -78,8 +78,14 @@ def kind(device):
     return "other"
 
 
+def multiplied(count):
+    # ngspice gives the m copies one mismatch draw, and the kit scales that draw by 1/sqrt(area * mult),
+    # so mult must equal m for the merged device to draw the spread of its whole area
+    return {"m": str(count), "mult": str(count)}
+
+
 def merge_transistors(devices):
-    """Fingers with the same model, gate, body, size and pair of diffusion nets become one device with m."""
+    """Fingers with the same model, gate, body, size and pair of diffusion nets become one device with m and mult."""
     groups = collections.OrderedDict()
     for device in devices:
         drain, gate, source, body = device["nodes"]
@@ -116,14 +122,14 @@ def merge_transistors(devices):
         count = len(fingers)
         params = {key: value for key, value in first["params"].items() if key not in AREA_KEYS}
         params.update({key: f"{area[key] / count:.9g}" for key in AREA_KEYS})
-        params["m"] = str(count)
+        params.update(multiplied(count))
         merged.append({"name": first["name"], "nodes": list(first["nodes"]), "model": first["model"],
                        "params": params})
     return merged
 
 
 def merge_capacitor_units(devices):
-    """MIM units with the same plates and size become one device with m."""
+    """MIM units with the same plates and size become one device with m and mult."""
     groups = collections.OrderedDict()
     for device in devices:
         if "m" in device["params"] or "mult" in device["params"]:
@@ -135,7 +141,7 @@ def merge_capacitor_units(devices):
     for units in groups.values():
         first = dict(units[0])
         if len(units) > 1:
-            first["params"] = dict(first["params"], m=str(len(units)))
+            first["params"] = dict(first["params"], **multiplied(len(units)))
         merged.append(first)
     return merged
 

@@ -1,0 +1,195 @@
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import decimator  # noqa: E402
+from decimator import BenchError  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+# KERNEL
+# Three boxcars of 32: h[k] = C(k+2, 2) for k < 32, C(k+2, 2) - 3 C(k-30, 2) for 32 <= k < 64.
+
+def test_kernel_by_hand():
+    kernel = decimator.sinc3_kernel()
+    assert len(kernel) == 94
+    assert kernel.sum() == 32768
+    assert list(kernel[:4]) == [1, 3, 6, 10]
+    assert kernel[31] == 528
+    assert kernel[46] == kernel[47] == 768
+    assert list(kernel) == list(kernel[::-1])
+
+
+# ROUNDING
+
+@pytest.mark.parametrize("value, word", [
+    (0, 0), (3, 0), (4, 1), (11, 1), (12, 2), (16384, 2048),
+    (32755, 4094), (32759, 4095), (32764, 4095), (32768, 4095),
+])
+def test_round_half_up_and_hold_at_4095(value, word):
+    assert decimator.round_word(value) == word
+
+
+@pytest.mark.parametrize("value", [-1, 32769])
+def test_result_outside_the_filter_range_fails(value):
+    with pytest.raises(BenchError):
+        decimator.round_word(value)
+
+
+# REFERENCE WORDS
+# Word m covers the samples up to 32 m + 28, three integrator registers behind the comb's edge.
+
+def test_impulse_words_by_hand():
+    # h[28] = 435, h[60] = 1891 - 1305 = 586, h[92] = 3
+    bits = [1] + [0] * 95
+    assert decimator.reference_words(bits) == [54, 73, 0]
+
+
+def test_run_of_ones_by_hand():
+    # sum of h[0..28] = C(31, 3) = 4495; sum of h[0..60] = 5984 + 33727 - 3 x 4495 = 26226
+    assert decimator.reference_words([1] * 160) == [562, 3278, 4095, 4095, 4095]
+
+
+def test_steady_densities():
+    assert decimator.reference_words([0] * 128) == [0] * 4
+    assert decimator.reference_words([1, 0] * 96)[3:] == [2048] * 3
+    assert decimator.reference_words([1, 0, 0, 0] * 48)[3:] == [1024] * 3
+    assert decimator.reference_words([1, 1, 1, 0] * 48)[3:] == [3072] * 3
+
+
+def test_only_whole_words_are_due():
+    assert len(decimator.reference_words([1] * 95)) == 2
+
+
+def test_a_bit_that_is_not_binary_fails():
+    with pytest.raises(BenchError):
+        decimator.reference_words([0, 1, 2])
+
+
+def test_segments_split_at_reset():
+    assert decimator.split_segments(["1", "0", "reset", "1"]) == [[1, 0], [1]]
+    with pytest.raises(BenchError):
+        decimator.split_segments(["1", "O"])
+
+
+# TESTBENCH OUTPUT
+
+def test_words_and_summary_are_read():
+    segments, cycles, unknown = decimator.parse_words(os.path.join(CASES, "decimator_words.txt"))
+    assert segments == {0: [562, 3278, 4095], 1: [None, 2048]}
+    assert (cycles, unknown) == (200, 1)
+
+
+@pytest.mark.parametrize("name", ["decimator_words_garbled.txt", "decimator_words_cut.txt", "no_such_file.txt"])
+def test_garbled_cut_or_missing_output_fails(name):
+    with pytest.raises(BenchError):
+        decimator.parse_words(os.path.join(CASES, name))
+
+
+@pytest.mark.parametrize("text", [
+    "word 0 1 1 000000000000\ncycles 1 unknown 0\ndone\n",              # index skipped
+    "word 1 0 1 000000000000\ncycles 1 unknown 0\ndone\n",              # first segment not 0
+    "word 0 0 1 000000000000\ndone\n",                                  # no summary
+    "word 0 0 1 000000000000\ncycles 1 unknown 0\ndone\nword 0 1 1 000000000000\n",
+    "cycles 1 unknown 0\ncycles 1 unknown 0\ndone\n",
+    "word 0 0 0 000000000000\ncycles 1 unknown 0\ndone\n",              # valid low is never written
+    "cycles one unknown 0\ndone\n",
+    "",
+])
+def test_malformed_output_fails(tmp_path, text):
+    path = tmp_path / "words.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        decimator.parse_words(str(path))
+
+
+# COMPARISON
+
+def test_failures_count_each_wrong_missing_extra_and_unknown_word():
+    expected = [[1, 2, 3], [4]]
+    assert decimator.count_failures(expected, {0: [1, 2, 3], 1: [4]}) == 0
+    assert decimator.count_failures(expected, {0: [1, 2, 4], 1: [4]}) == 1
+    assert decimator.count_failures(expected, {0: [1, 2], 1: [4]}) == 1
+    assert decimator.count_failures(expected, {0: [1, 2, 3, 9], 1: [4]}) == 1
+    assert decimator.count_failures(expected, {0: [1, None, 3], 1: [4]}) == 1
+    assert decimator.count_failures(expected, {0: [1, 2, 3]}) == 1
+    assert decimator.count_failures(expected, {0: [1, 2, 3], 1: [4], 2: [5, 6]}) == 2
+    assert decimator.count_failures(expected, {}) == 4
+
+
+# TONE FIT AND DROOP
+
+@pytest.mark.parametrize("frequency", [1000, 5000, 3100])
+def test_tone_amplitude_known_answer(frequency):
+    index = numpy.arange(400)
+    words = 2048 + 700.0 * numpy.sin(2 * math.pi * frequency * index / 20e3 + 1.1)
+    assert decimator.tone_amplitude(words, frequency) == pytest.approx(700.0, rel=1e-9)
+
+
+def test_tone_fit_fails_on_too_few_words_a_bad_word_or_a_frequency_it_cannot_see():
+    with pytest.raises(BenchError):
+        decimator.tone_amplitude([2048] * 5, 1000)
+    with pytest.raises(BenchError):
+        decimator.tone_amplitude([2048.0] * 20 + [float("nan")], 1000)
+    with pytest.raises(BenchError):
+        decimator.tone_amplitude(2048 + 100 * numpy.cos(numpy.pi * numpy.arange(40)), 10e3)
+
+
+def test_sinc3_droop_by_hand():
+    # at 5 kHz: (sin(pi/4) / (32 sin(pi/128)))^3 = 0.72996
+    assert decimator.sinc3_droop_db(5000) == pytest.approx(-20 * math.log10(0.72996), abs=1e-3)
+    assert decimator.sinc3_droop_db(1000) == pytest.approx(0.1071, abs=1e-3)
+
+
+def test_droop_of_reference_words_matches_the_filter():
+    for frequency in (1000, 5000):
+        bits = decimator.second_order_loop(decimator.tone(0.5, frequency, 6400), 3)
+        words = decimator.reference_words(bits)
+        assert decimator.droop_db(words, bits, frequency) == pytest.approx(
+            decimator.sinc3_droop_db(frequency), abs=0.01)
+
+
+def test_droop_grows_by_6_db_when_the_words_halve():
+    bits = decimator.second_order_loop(decimator.tone(0.5, 5000, 6400), 3)
+    words = numpy.array(decimator.reference_words(bits), dtype=float)
+    halved = 2048 + (words - 2048) / 2
+    difference = decimator.droop_db(halved, bits, 5000) - decimator.droop_db(words, bits, 5000)
+    assert difference == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+# STIMULUS LOOP
+
+def test_second_order_loop_tracks_a_dc_input_and_repeats_with_its_seed():
+    inputs = numpy.full(20000, 0.3)
+    bits = decimator.second_order_loop(inputs, 5)
+    assert (2 * numpy.mean(bits) - 1) == pytest.approx(0.3, abs=2e-3)
+    assert bits == decimator.second_order_loop(inputs, 5)
+    negative = decimator.second_order_loop(-inputs, 5)
+    assert (2 * numpy.mean(negative) - 1) == pytest.approx(-0.3, abs=2e-3)
+
+
+# THE BENCH AS A WHOLE
+
+def test_missing_simulator_fails_with_no_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(decimator.shutil, "which", lambda name: None)
+    assert decimator.main(["--folder", str(tmp_path)]) == 1
+    assert "failures =" not in capsys.readouterr().out
+
+
+def test_garbled_simulator_output_fails_with_no_figure(monkeypatch, tmp_path, capsys):
+    def fake_run(command, folder):
+        for argument in command:
+            if argument.startswith("+out="):
+                with open(argument[5:], "w") as handle:
+                    handle.write("word 0 0 1 0000\n")
+    monkeypatch.setattr(decimator.shutil, "which", lambda name: "/bin/true")
+    monkeypatch.setattr(decimator, "run", fake_run)
+    assert decimator.main(["--folder", str(tmp_path)]) == 1
+    assert "failures =" not in capsys.readouterr().out

@@ -130,3 +130,19 @@ The channel's pins are listed below.
 | VREFP, VREFN | input | 0.97 V and 0.47 V from the bench |
 | TRIM3..TRIM0 | input | static trim code, TRIM3 the MSB |
 | BS | output | bitstream, changes a few ns after the falling CLK edge and is sampled at the rising edge |
+
+## Decimator
+
+`rtl/sinc3_decimator.sv` turns the bitstream into 12-bit words at 20 kS/s. Three integrators run at the 640 kHz clock and three combs at the word rate, all in 16-bit registers that wrap. The filter's exact result lies between 0 and 32768, so the wrap never shows in a word. The result is rounded to 12 bits (half up) and held at 4095, because a run of 94 ones or more gives 32768, which would round to 4096 and wrap to code 0. An overload, or BS held high, therefore reads as positive full scale.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| clk | input | the modulator's CLK, 640 kHz |
+| rst_n | input | asynchronous, active low; clears every register and sets dout to 2048 |
+| bs | input | the channel's BS, sampled at the rising edge of clk |
+| dout[11:0] | output | word, offset binary, changes at a rising edge of clk and holds for 32 cycles |
+| valid | output | high for one clock cycle after each new word |
+
+A word is round(4096 x density of ones over the filter's window), so mid-scale 2048 stands for a density of one half. In terms of the input, a word is 2048 + 1638.4 x, where x is the input as a fraction of the specification's full scale (+-4 mV at the electrodes, +-0.4 V at the front-end output). Word m after a release of rst_n covers the bits sampled at rising edges 32 m - 65 to 32 m + 28, counting the first edge after the release as 0, and appears at edge 32 m + 31. The group delay from the sampling edge to the edge that sets valid is therefore 49.5 clock periods (77.3 us): 46.5 for the filter and 3 for the integrator registers. The first three words after a release cover fewer than 94 bits and should be discarded.
+
+The filter's droop of about 2.7 dB at 5 kHz is left to the host. The decimator bench prints it from the RTL (droop_5k_db), and the datasheet gives the figure.

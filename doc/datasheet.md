@@ -43,7 +43,7 @@ The front end runs from the operating point in every bench, because at 50 fA an 
 
 `layout/frontend.py` draws the whole front end from rectangles with klayout.db, taking every device size from the schematics, and `make` writes build/layout/frontend.gds. It covers 54,236 um2 (about 219 x 248 um), most of it the MIM array. Cin and Cf come from one array of 400 fF units (14.15 um square), eight by eight with a ring of dummies, in which the Cf units sit in the centre and the two sides' Cin units are interdigitated. The input pair is a common-centroid ABBA/BAAB quad with dummies at both ends, and the NMOS loads and PMOS cascodes are interdigitated. The two sides' routing is mirrored, and the Cf tap risers run beside their own chain's units, so the parasitic load on a tap from anything off its chain is about 21 to 25 fF.
 
-The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist. `tools/reduce_extraction.py` merges that netlist's parallel fingers and capacitor units into multiplied devices and keeps every wire capacitor, and the channel benches simulate the result through signoff's `extracted` key. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.0019 % worst against 0.5 %, CI f249d79). The PNG is written by `tools/layout_png.py` from the GDS.
+The drawn block has zero DRC errors in the kit's KLayout deck and in Magic, matches its schematics in LVS, and gives the extracted netlist. `tools/reduce_extraction.py` merges that netlist's parallel fingers and capacitor units into multiplied devices and keeps every wire capacitor. Each merged device carries the kit's mult equal to its m, so that it draws the mismatch of its whole area rather than one finger's. The channel benches simulate the result through signoff's `extracted` key. frontend_matching reads the centroids of the input pair, Cin and Cf from the GDS (offset 0 um against 0.1 um) and the side-to-side Cin/Cf ratio from the extracted capacitor network (0.0019 % worst against 0.5 %, CI f249d79). The PNG is written by `tools/layout_png.py` from the GDS.
 
 ## Modulator
 

@@ -7,6 +7,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **res_high_po sized as 2 kohm/sq.** A 35 um res_high_po_0p35 measured 35.8 kohm, and a characterisation deck gave about 358 ohm/sq at tt (389 at ss_cold, 323 at ff_hot, heads included). The 2 kohm/sq figure belongs to res_xhigh_po, which we do not use. Every resistor was resized from the measured value. Run: a resistor characterisation deck at tt, ss_cold and ff_hot.
 - **Narrow-width effect in mirrors.** A pfet 1 um wide carried 74 nA where a 20 um wide reference scaled to 25 nA, so the trim replica ran at 0.24 nA instead of 1 nA and the front-end CMFB settled with the outputs at 0.61 V. An NMOS 1 um bias diode in the integrator OTA likewise pushed its 1:8 tail mirror to about 3 uA, leaving the folding nodes at 0.15 V and the gain at -127 dB. Every ratioed mirror is now built from identical unit devices (2 um or wider). Runs: frontend_highpass operating point at tt, integrator OTA open-loop deck at tt and ss_cold.
 - **No model past the longest bin.** "could not find a valid modelname" for pfet_01v8 at l=100 and pfet_01v8_lvt at l=24. The continuous models stop at L = 20 um (8 um for pfet_01v8_lvt). Long devices are series stacks. Runs: startup at tt, integrator OTA open-loop deck.
+- **Merged devices drew the mismatch of one finger.** The mismatch samples of the extracted front end ran its input pair as w=6 m=8 a side. ngspice gives the eight copies one mismatch draw, and the kit divides that draw by sqrt(l*w*mult), where mult is a parameter of its subcircuit that stays 1 unless it is passed, so the pair's offset was drawn for 12 um2 instead of 96 um2, about 2.8 times too wide. The loads, cascodes and mirrors that `tools/reduce_extraction.py` merged, and every m copy in the schematics (the OTA tail and mirrors, and the trim DAC's units and replica), had the same error. The MIM model carries the same term. The tool now writes mult equal to m on every merged transistor and capacitor unit, and each m=N in spice/ carries mult=N. One wide device is no substitute, because the kit's width-dependent terms move its mean: at 2 uA, 300 diodes of w=48 read a VSG 6.8 mV above 300 of w=6 m=8. tests/cases/mult_spread.sp gives VSG spreads of 0.91 mV for w=6 m=8 mult=8, 1.00 mV for w=48 and 2.95 mV for w=6 m=8 without mult. On the extracted front end with the corrected netlists, gain_mismatch at tt reads 40.00 to 40.08 dB against 39.96 to 40.09 dB before, and highpass_mismatch 1.106 to 1.764 Hz against 1.098 to 2.305 Hz, the same seeds giving the figures of CI f249d79 on the old netlists. density_mismatch is unchanged at 0.0488 to 0.4395 %, since the modulator's schematics hold no m copies. Runs: tests/test_mult_spread.py, frontend_gain and frontend_highpass over their eight mismatch samples at tt on the old and the corrected netlists, and modulator_density over its mismatch samples at tt on the corrected ones.
 
 ## Front end
 
