@@ -7,7 +7,8 @@ short difference-equation models of the loop, and the plan was fixed from its
 findings. The second review read the fixed plan and found three more cases. A
 third review read the remaining plan and the first landing, with a model of the
 loop, short front-end runs and 4,096-cycle transistor records, and its findings
-follow the first two. The table keeps each failing case, how serious it was,
+follow the first two. A fourth review read and ran the landing f249d79, and
+its findings come last. The table keeps each failing case, how serious it was,
 what was done, and the row or run that now covers it.
 
 .. list-table::
@@ -117,8 +118,11 @@ what was done, and the row or run that now covers it.
      - serious
      - The rounded word saturates at 4095, and the bench's reference does the
        same
-     - Decimator bench with all ones, all zeros and an overload step; not built
-       yet, listed in ``signoff/pending``
+     - ``decimator_bench`` row: the ``decimator`` bench compares every word
+       with a direct 94-tap convolution, on all ones, all zeros, alternating
+       bits, a quarter to three quarters step, an overload of 200 ones and
+       of 200 zeros with recovery, a reset inside a stimulus and seeded
+       second-order bitstreams
    * - Each Cf tap carries a MIM bottom plate, an element well and a route,
        about 11 to 14 fF against 2 fF estimated, which raises the gain by about
        0.5 dB
@@ -167,3 +171,35 @@ what was done, and the row or run that now covers it.
      - One file, ``benches/trim_search.inc``, is included inside each deck's
        control block
      - Every front-end bench and ``chain``
+   * - The merged extraction draws the wrong mismatch: a device merged with m
+       shares one draw at one finger's area, since the kit's mult stays 1, so
+       the input pair's offset was drawn for 12 um2 instead of 96 um2; the
+       schematics' own m copies had the same error
+     - serious
+     - ``tools/reduce_extraction.py`` writes mult equal to m on every merged
+       transistor and capacitor unit, and every m=N in ``spice/`` carries
+       mult=N
+     - ``tests/test_mult_spread.py`` (a merged device against one wide device
+       and against copies without mult); ``gain_mismatch`` and
+       ``highpass_mismatch`` on the corrected netlist
+   * - The front end still compresses at full scale when hot (-33.7 dB at ff,
+       70 C, 1.62 V), and the whole channel at ff_hot gives 51.3 dB of SNDR
+     - serious
+     - The two-stage OTA is not taken, because the specification names a
+       telescopic OTA. Levers inside the topology (input current density,
+       cascode saturation voltage, a lower common mode for the whole channel)
+       wait until the whole specification is built
+     - ``fe_hd3`` at its twelve points and at the crossings; unmet and listed
+       in ``signoff/pending`` with its three attempts
+   * - One 4,096-cycle record gives the SNDR to about 3 dB, since an ideal loop
+       gives 67.5 to 73.4 dB as the tone's phase moves
+     - serious
+     - The model takes its own SNDR from a longer record, and is compared with
+       the transistors on the same 4,096-cycle record
+     - The ``model`` bench; not built yet, listed in ``signoff/pending``
+   * - The chain starts 5 % of full scale off centre after the reset release,
+       and settles through the high-pass corner
+     - minor
+     - None yet; the charge that the reset release leaves on the input nodes
+       is to be found after the whole specification is built
+     - ``chain_offset``, a row of the project's own

@@ -3,6 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 
+import results_table  # noqa: E402
 from results_table import range_text, result_text  # noqa: E402
 
 
@@ -30,3 +31,11 @@ def test_range_of_a_missed_row_names_the_values_outside():
 
 def test_garbled_range_gives_nothing():
     assert range_text({"text": "1 dB (at most 2) at tt; 3 values from 1 and 2"}) == ""
+
+
+def test_each_row_names_where_its_figure_comes_from():
+    assert results_table.source_text({"figure": "decimator.failures"}, "pass") == "RTL in Icarus"
+    assert results_table.source_text({"figure": "flow.hold_slack_ns"}, "pass") == "routed decimator, stock flow"
+    assert results_table.source_text({"figure": "model.sndr_db"}, "pass") == "model"
+    assert results_table.source_text({"figure": "modulator_density.error_pct"}, "pass") == "schematic"
+    assert results_table.source_text({"figure": "frontend_gain.gain_db"}, "pass").startswith("extracted front end")

@@ -62,8 +62,10 @@ def source_text(row, status):
     figure = row["figure"]
     if figure.startswith(("model.", "model_agreement.")):
         return "model"
-    if figure.startswith(("decimator.", "flow.")):
-        return "logic"
+    if figure.startswith("decimator."):
+        return "RTL in Icarus"
+    if figure.startswith("flow."):
+        return "routed decimator, stock flow"
     if figure.startswith("frontend_matching."):
         return "extracted layout"
     if figure.startswith(("chain.", "frontend_")):

@@ -1,9 +1,9 @@
 # anadem-channel
 
-anadem-channel is one neural recording channel for a cortical probe chip, built on SKY130 1.8 V devices. A capacitive-feedback front end amplifies the differential electrode signal by 100 (40 dB), and a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz converts it to a one-bit stream. A sinc3 decimator by 32 will turn the stream into 12-bit words at 20 kS/s. The channel runs from 1.62 to 1.98 V and from 0 to 70 C, and takes its clock and modulator reference from outside. The front end is drawn (`layout/frontend.py`), and every bench that includes it simulates the netlist extracted from its layout.
+anadem-channel is one neural recording channel for a cortical probe chip, built on SKY130 1.8 V devices. A capacitive-feedback front end amplifies the differential electrode signal by 100 (40 dB), and a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz converts it to a one-bit stream. A sinc3 decimator by 32 in SystemVerilog turns the stream into 12-bit words at 20 kS/s. The channel runs from 1.62 to 1.98 V and from 0 to 70 C, and takes its clock and modulator reference from outside. The front end is drawn (`layout/frontend.py`), and every bench that includes it simulates the netlist extracted from its layout.
 
 ```
- INP --[Cin]--+--[frontend: telescopic OTA, DDA CMFB]--+--[modulator: integrator 1 -> integrator 2 -> comparator, SR latch]--+-- BS --> [sinc3_decimator] --> DOUT[11:0]
+ INP --[Cin]--+--[frontend: telescopic OTA, DDA CMFB]--+--[modulator: integrator 1 -> integrator 2 -> comparator, SR latch]--+-- BS --> [sinc3_decimator] --> DOUT[11:0], VALID
  INN --[Cin]--+   Cf || pseudo_resistor, CL            |        clock_phases (kit cells) from CLK      1-bit DAC <--------------+
                         VRES ^         VCM ^                     VREFP, VREFN --> res_high_po divider --> VCM
  TRIM[3:0] --> [trim_dac] <-- [bias: beta multiplier, start-up, mirrors] --> bias currents to every block
@@ -11,46 +11,46 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 
 ## Results
 
-Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. Its "worst" column is the figure that signoff judged nearest either limit, and "all values" gives the range over the corners, samples and points of the row. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. Rows of the model and of the decimator's logic wait for those parts, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C and at ff, 0 C, 1.62 V. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI f249d79).
+Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. Its "worst" column is the figure that signoff judged nearest either limit, and "all values" gives the range over the corners, samples and points of the row. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. The decimator's rows come from its RTL in Icarus and from its routed database after the stock OpenROAD flow. These benches run once, and signoff files their figures under tt, but the flow times its own slow and fast Liberty corners (setup at the slow one, hold at the fast one). The rows of the model wait for it, and they stand open in `signoff/pending` with the project's own row fe_hd3, which the front end misses at 70 C and at ff, 0 C, 1.62 V. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI 38046c6).
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
 Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | all values | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.0882 dB | tt sample 5 | 39.96 to 40.088 over 8 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.09802 Hz | tt sample 5 | 1.098 to 2.3051 over 8 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI f249d79, 2026-12-21 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI f249d79, 2026-12-21 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI f249d79, 2026-12-21 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
-| sndr | model.sndr_db | >= 60 dB | not built |  |  | open (signoff/pending) | model | CI f249d79, 2026-12-21 |
-| sndr_stretch | model.sndr_db | >= 66 dB | not run |  |  | stretch | model | CI f249d79, 2026-12-21 |
-| decimator_bench | decimator.failures | <= 0 | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| flow_violations | flow.violations | <= 0 | not built |  |  | open (signoff/pending) | logic | CI f249d79, 2026-12-21 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI f249d79, 2026-12-21 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI f249d79, 2026-12-21 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI f249d79, 2026-12-21 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI f249d79, 2026-12-21 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.077 dB | tt sample 8 | 40.001 to 40.077 over 8 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.10647 Hz | tt sample 2 | 1.1065 to 1.7643 over 8 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI 38046c6, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI 38046c6, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI 38046c6, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI 38046c6, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI 38046c6, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI 38046c6, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | not built |  |  | open (signoff/pending) | model | CI 38046c6, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | not built |  |  | open (signoff/pending) | model | CI 38046c6, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | not run |  |  | stretch | model | CI 38046c6, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 38046c6, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 38046c6, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 8.3476 ns | tt |  | pass | routed decimator, stock flow | CI 38046c6, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.2098 ns | tt |  | pass | routed decimator, stock flow | CI 38046c6, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | 0 | tt |  | pass | routed decimator, stock flow | CI 38046c6, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI 38046c6, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI 38046c6, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI 38046c6, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI 38046c6, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it
@@ -59,13 +59,15 @@ Verdicts of that run: channel OPEN, frontend PASS.
 make          # draws the front end into build/layout/frontend.gds and writes the netlist its benches simulate
 make check    # signoff run on signoff/channel.toml and signoff/frontend.toml at once, each with its own log
 make test     # the project's own tests (pytest); this is the README's test command
+make decimator  # the decimator's Icarus bench alone, into build/decimator
+make flow     # the decimator through the stock OpenROAD flow alone, into build/flow
 ```
 
 `make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr` records the transistor SNDR of the modulator alone and of the whole channel (4,096 cycles at tt and ss_cold, not run in CI), and `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`, and for the decimator Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
-Two planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and the drawn layout.
+Three planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (807 of 1,853 words differ). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and the drawn layout.
 
 ## Simulation cost
 
@@ -74,23 +76,27 @@ Each ngspice run takes one thread, and signoff spreads the runs over the cores. 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
 | Configuration | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|---|
-| channel | modulator_density | 20 | 286 | 87.0 |
-| channel | chain | 3 | 289 | 14.0 |
-| channel | frontend_drift | 3 | 277 | 13.1 |
-| channel | frontend_gain | 23 | 36 | 11.7 |
-| channel | frontend_highpass | 11 | 14 | 2.4 |
-| channel | frontend_noise | 3 | 41 | 1.9 |
-| channel | frontend_powerup | 3 | 21 | 1.0 |
-| channel | modulator_stability | 3 | 11 | 0.4 |
-| channel | frontend_stability | 1 | 17 | 0.3 |
+| channel | modulator_density | 20 | 251 | 67.4 |
+| channel | frontend_drift | 3 | 244 | 11.3 |
+| channel | chain | 3 | 220 | 10.2 |
+| channel | frontend_gain | 23 | 32 | 10.0 |
+| channel | flow | 1 | 135 | 2.2 |
+| channel | frontend_highpass | 11 | 10 | 1.5 |
+| channel | frontend_noise | 3 | 25 | 1.2 |
+| channel | frontend_powerup | 3 | 16 | 0.8 |
+| channel | modulator_stability | 3 | 8 | 0.3 |
+| channel | frontend_stability | 1 | 12 | 0.2 |
 | channel | startup | 3 | 2 | 0.1 |
-| frontend | frontend_matching | 3 | 30 | 1.1 |
-| all | | | | 132.8 |
+| channel | decimator | 1 | 3 | 0.0 |
+| frontend | frontend_matching | 3 | 28 | 1.0 |
+| all | | | | 106.3 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI f249d79, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) took 24 min 30 s of wall time and 133 min 34 s of CPU time, as it printed, and exited 0. The 1,024-cycle modulator runs took 235 to 286 s of wall time each, 4.3 minutes on average, against a target of 4. The model's six agreement runs are 1,024-cycle modulator runs too, about 26 minutes at that rate, and the model's parameter runs, the decimator's benches and the flow are estimated at about 10 minutes more, which would bring CI to about 170 CPU minutes against the limit of 180. That total is an estimate until those runs are in. On a machine with two cores the same work would take at least 67 minutes of wall time (half the CPU time), an estimate that has not been run.
+The whole `.ci/run` of that run (CI 38046c6, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) took 20 min 38 s of wall time and 109 min 18 s of CPU time, as it printed, and exited 0. The 1,024-cycle modulator runs took 3.4 minutes on average and 251 s at most, against a target of 4. The CPU time of three runs of the same simulations on f249d79 ranged from 112 to 138 minutes, so the machine's speed is part of every cost figure.
 
-The runs' wall times added up to 389 minutes in CI 08cd280, to 199 minutes in CI fa4c01f and to 133 minutes here. The changes, in order:
+The decimator bench takes 3 s. The flow is the one run that uses more than one thread: it took 135 s of wall time on four cores, of which `make` took 130 s of wall time and 3.7 minutes of CPU time, as flow.py printed. The model's six agreement runs are 1,024-cycle modulator runs too, about 21 minutes at this run's rate, and with the model's parameter runs they are estimated to bring CI to about 135 CPU minutes against the limit of 180. That total is an estimate until those runs are in. On a machine with two cores the work of this run would take at least 55 minutes of wall time (half the CPU time), an estimate that has not been run.
+
+The runs' wall times added up to 389 minutes in CI 08cd280, to 199 minutes in CI fa4c01f, to 133 minutes in CI f249d79 and to 106 minutes here, where the machine ran the same modulator decks about a fifth faster. The changes up to f249d79, in order:
 
 - Seven strobe breakpoints instead of thirteen, and a step limit in the quiet half periods (about 20 % of a modulator run).
 - The front end simulated from its extraction with the parallel fingers and capacitor units merged (`tools/reduce_extraction.py`, 55 transistors instead of 138), through signoff's `extracted` key.
@@ -118,6 +124,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 | integrator_ota | fully differential folded cascode with nfet_01v8_lvt inputs |
 | comparator | StrongARM latch on a delayed strobe, set and reset gated by the strobe, SR latch with buffered outputs |
 | clock_phases | non-overlapping P1 (CLK low, sampling) and P2 (CLK high, integrating), delayed phases and the strobe, from kit standard cells |
+| sinc3_decimator | `rtl/sinc3_decimator.sv`: three integrators at 640 kHz, three combs at 20 kS/s, 16-bit registers, a rounded and saturated 12-bit word |
 
 The channel's pins are listed below.
 
@@ -146,3 +153,7 @@ The channel's pins are listed below.
 A word is round(4096 x density of ones over the filter's window), so mid-scale 2048 stands for a density of one half. In terms of the input, a word is 2048 + 1638.4 x, where x is the input as a fraction of the specification's full scale (+-4 mV at the electrodes, +-0.4 V at the front-end output). Word m after a release of rst_n covers the bits sampled at rising edges 32 m - 65 to 32 m + 28, counting the first edge after the release as 0, and appears at edge 32 m + 31. The group delay from the sampling edge to the edge that sets valid is therefore 49.5 clock periods (77.3 us): 46.5 for the filter and 3 for the integrator registers. The first three words after a release cover fewer than 94 bits and should be discarded.
 
 The filter's droop of about 2.7 dB at 5 kHz is left to the host. The decimator bench prints it from the RTL (droop_5k_db), and the datasheet gives the figure.
+
+The bench `benches/decimator.py` drives `benches/decimator_tb.sv` in Icarus and compares every word with a direct convolution of the bits with the 94-tap sinc3 kernel, rounded and held the same way, so the reference shares no structure with the RTL. Its stimuli are all ones, all zeros, alternating bits, a step from a quarter to three quarters of full scale, 200 ones and 200 zeros inside a tone with the recovery after each, a reset inside a stimulus, and seeded bitstreams of an ideal second-order loop (a -3 dBFS tone at 1 kHz, and tones at 1 kHz and 5 kHz for the droop). Every run starts with the registers unknown and the clock running, then holds rst_n low for four cycles while BS toggles, and counts every unknown or floating bit of dout and valid at each cycle after the release.
+
+`flow/flow.py` takes the RTL through the stock OpenROAD-flow-scripts flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) with the slow and fast Liberty corners, a 1,562.5 ns clock, a 5 % derate at both corners and a hold margin of 0.1 ns. It then times the routed database at each corner with its own Liberty and extraction rules, and reads the router's DRC report, a DRC check of the final database and check_antennas. BS is timed as an input that changes 0 to 100 ns after the falling edge. rst_n is asynchronous to CLK, so its spread to the registers is bounded to 10 ns and its release is not timed against an edge. At the first edge after a release only bit 0 of the phase counter and of the first integrator can leave its reset value, so a release inside a recovery window shifts the word phase by a cycle or drops the first bit, and no register is left inconsistent.

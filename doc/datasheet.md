@@ -12,6 +12,7 @@ The channel takes a differential electrode signal through 9.6 pF input capacitor
 | VREFP, VREFN | 0.97 V and 0.47 V |
 | VCM | 0.72 V, made on chip from VREFP and VREFN |
 | Trim | 4-bit static code, chosen at each corner for a 1.6 Hz corner |
+| Words | 12 bits at 20 kS/s, offset binary, from the sinc3 decimator on the same clock |
 
 ## Front end
 
@@ -72,21 +73,36 @@ The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol a
 
 A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at tt. A start-up stack of four long PMOS devices pulls the core up until its NMOS diode conducts, and then leaves about 10 nA flowing. Long-channel NMOS mirrors sink 1 uA for the front-end OTA and integrator 1 and 0.5 uA each for the front-end CMFB, the trim DAC and integrator 2.
 
+## Decimator
+
+The decimator filters BS with three integrators at 640 kHz and three combs at 20 kS/s in 16-bit registers, and rounds the result half up to a 12-bit offset-binary word, held at 4095 so that a run of 94 ones or more reads as positive full scale and never wraps to code 0. A word is round(4096 x density), so a density of one half reads 2048, and the specification's full scale (+-4 mV at the input) spans codes 410 to 3686. The README gives the pins, the coding and the timing. The group delay is 49.5 clock periods (77.3 us) from the sampling edge to the edge that sets valid, and the first three words after a release of rst_n are partial.
+
+The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 38046c6):
+
+| Tone | Droop of the RTL | sinc3 alone |
+|---|---|---|
+| 1 kHz | 0.107 dB | 0.107 dB |
+| 5 kHz | 2.735 dB | 2.734 dB |
+
+In the same run the bench compared 1,853 words with its reference and found no difference, and no output bit was unknown at any cycle after a reset. The planted truncation slip makes 807 of the 1,853 words differ.
+
+The stock OpenROAD flow on sky130hd routes the decimator in 665 cells (fill and taps left out) on a core of 16,819 um2, with no routing or antenna violation (CI 38046c6). With a 5 % derate, the worst setup slack is 8.35 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n, and the worst setup slack of BS is 674.7 ns. The worst hold slack is 0.21 ns at the fast corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
+
 ## Figures at each corner
 
-Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. fe_hd3 spans the supply and temperature points of each corner.
+Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. The decimator rows come from its RTL in Icarus and from its routed database, and they run once, under the name tt. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI f249d79, 2026-12-21.
+Figures from run: CI 38046c6, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
 | chain_typical | 40.02 |  |  | | dB |
 | chain | 40.02 | 39.91 | 40.08 | | dB |
 | gain | 40.06 | 39.94 | 39.94 | | dB |
-| gain_mismatch | | | | 39.96 to 40.09 (8) | dB |
+| gain_mismatch | | | | 40 to 40.08 (8) | dB |
 | highpass | 1.515 | 1.304 | 2.142 | | Hz |
-| highpass_mismatch | | | | 1.098 to 2.305 (8) | Hz |
+| highpass_mismatch | | | | 1.106 to 1.764 (8) | Hz |
 | noise | 6.357 | 6.521 | 6.25 | | uVrms |
 | fe_loop_pm |  | 92.91 |  | | deg |
 | fe_cmfb_pm |  | 59.79 |  | | deg |
@@ -97,6 +113,11 @@ Figures from run: CI f249d79, 2026-12-21.
 | startup_time | 2.895 | 5.93 | 0.8829 | | us |
 | startup_current | 0.5027 | 0.4172 | 0.6406 | | uA |
 | supply_current | 17.92 |  |  | | uA |
+| decimator_bench | 0 |  |  | |  |
+| decimator_reset | 0 |  |  | |  |
+| flow_setup | 8.348 |  |  | | ns |
+| flow_hold | 0.2098 |  |  | | ns |
+| flow_violations | 0 |  |  | |  |
 | powerup_settle | 0 | 0 | 0 | | ms |
 | fe_hd3 | -66.53 to -41.17 | -74.22 to -51.3 | -57.59 to -33.73 | | dB |
 | input_drift | 7.602 | 8.52 | -8.624 | | mV |
@@ -118,9 +139,11 @@ The plot is written by `tools/plots.py` from the 4,096-cycle record of the whole
 
 ## Known limits of this cut
 
-- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI f249d79, and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
+- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI 38046c6 (as in f249d79), and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The two-stage OTA of the third attempt is not taken, because the specification names a telescopic OTA. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
 - The front-end benches hold CLK low, so that the front end drives integrator 1's sampling capacitors. The stopped modulator has no operating point of use: its integrators' outputs sit near the supply, and the comparator rests balanced with its tail on, drawing up to 0.24 mA from the benches' ideal supply. This does not reach the front end. Under a sustained full-scale tone at ff_hot, the input common mode drifts by -8.6 mV (limit 10 mV), against -0.4 mV before the sampling capacitors were on the outputs (doc/failures.md).
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
 - The modulator's record at ss_cold lies 1.7 dB below the ideal loop (make sndr on f249d79). With the earlier step control it lay 3.7 dB below, with a third harmonic near -70 dBc, so that shortfall moved with the simulator's settings; integrator 2's slow settling, once the main suspect, is not confirmed.
 - With an 80 ns step the implicit integration damps the latch's regeneration, so the modulator benches put seven breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does. Five more in the 3 ns after each rising edge keep the step at 0.22 ns or less in the first 1.5 ns (density runs of CI f249d79) while the strobe falls and the comparator precharges. Steps of 0.4 ns there let the SR latch flip at the sampling edge twice in about 70,000 simulated cycles.
+- The decimator is timed at ff_n40C_1v95, the fastest sky130_fd_sc_hd Liberty, since the kit has none at 1.98 V, and its worst hold slack there is 0.21 ns. Its droop (2.735 dB at 5 kHz) is not corrected on chip.
+- The model is not built, so the specification's SNDR row (from the model) and the model's agreement with the transistors stand open in signoff/pending.

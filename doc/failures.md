@@ -72,6 +72,15 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 
 - **Channel SNDR 4 to 9 dB below the ideal loop, open.** The 4,096-cycle sndr_chain records gave 63.0 and 64.2 dB at tt and ss_cold on e3374b2, and 61.5 and 65.2 dB on fa4c01f, against 70.3 dB for the ideal loop and 68.8 and 66.6 dB for the modulator alone. On e3374b2 the bitstream's mean moved from -0.04 over the whole record to -0.09 over its second half, so the front end was still settling from reset, and the power-up repair removed that drift (mean +0.005 in a 2,048-cycle run). Two 2,048-cycle diagnostic runs outside the product, one with the front end's VCM from an ideal source and one with ideal buffers between the front end and the modulator, gave no better SNDR than the channel as built, so neither the shared VCM nor the sampling kick sets it. At tt the third harmonic of the record (-65.4 dBc) matches the front end's own compression (frontend_gain's -56.7 dB at full scale, about -63 dB at -3 dBFS), which is the open row fe_hd3. Runs: sndr_chain at tt and ss_cold on e3374b2, 58f0d2c and fa4c01f, and the three 2,048-cycle diagnostic decks at tt. On f249d79, with the new step control and the front-end benches' clock fixed, the records give 65.7 and 64.6 dB, 4.6 and 5.7 dB below the ideal loop and about 4 dB below the modulator alone. At tt the third harmonic is -71.0 dBc, and bin 2 (312 Hz) holds -72 dBc against -113 dBc for the modulator alone, which points at the front end's output offset from the reset release (about -22 mV at the modulator input) still settling through the high-pass corner during the record. Runs: make sndr on f249d79, and the tt chain deck of CI f249d79 with the front-end outputs saved.
 
+## Decimator and flow
+
+- **Droop read 2.718 dB at 5 kHz against 2.734 dB for the filter.** The bench first referred the words' tone to the amplitude fed to its ideal second-order loop. The loop's one-bit quantizer puts 0.017 dB more tone into the bitstream than its input carries at 5 kHz (0.001 dB at 1 kHz), and more dither made it worse, not better. The bench now reads the tone from the bitstream itself and gives 2.735 dB against 2.734 dB for sinc3 alone. Runs: benches/decimator.py on the first RTL, and a sweep of the loop's dither outside the bench.
+- **The last word of a segment was filed under the next.** At a reset inside a stimulus, the testbench's stimulus process moved to the next segment at the same falling edge at which the monitor read the word, and in Icarus the monitor ran second. The segment now changes 10 ns after the edge. Run: a hand-written 384-cycle stimulus in Icarus.
+- **ABC ran with no period target.** The flow takes ABC's period from the SDC with a pattern that matches only a literal number, and the SDC gives the period as a Tcl variable, so clock_period.txt came out empty. config.mk sets ABC_CLOCK_PERIOD_IN_PS. The netlist did not change. Run: the first trial flow.
+- **A clean DRC or antenna report is an empty file.** 5_route_drc.rpt, drt::check_drc and check_antennas -report_file write nothing when clean, and drt::check_drc prints no count. flow/flow.py fails on a missing report and reads an empty one as zero. Run: a trial flow and a probe script.
+- **check_setup flagged the reset input.** An input with only a set_max_delay is reported as missing its input delay, although OpenSTA times the path. The SDC gives rst_n an input delay of zero. Run: a probe SDC without it.
+- **The flow ignores openroad on PATH.** Outside a Nix shell, OPENROAD_EXE defaults to a path under the flow's own tools folder. A fault test with a stand-in openroad needs OPENROAD_EXE set. Run: the failure test with a stand-in openroad.
+
 ## Simulation cost
 
 - **Modulator runs at twice their budget.** A 64-cycle profile of modulator_density at ss_cold (ngspice `rusage`) took 0.46 CPU s a cycle, about 8 minutes for the 1,024-cycle run against 4. It had 193 timepoints a cycle at 3.5 iterations each, and 72 % of the time went into loading the 207 transistors. Of the points, 77 sat in the 16 ns after the falling edge, where thirteen strobe breakpoints each restart the step at a tenth of their spacing, and 65 were held by the 20 ns step limit in the quiet half periods. Seven breakpoints (0.5 ns apart up to 2 ns, then 3, 4 and 6 ns) and a 40 ns step limit take about 20 % of the iterations away, and trtol=10 about 12 % more, with the same integrator swings within 1 %. The bitstreams of the 64 cycles differ in 2 to 8 decisions from the old settings, as any change of step does in a loop that feeds back its own decisions. With trtol=10 the crossed run at ff, 1.62 V, 70 C and dc_input 0.5 gave one BS transition at a rising CLK edge: the solution took steps of 0.38 and 0.62 ns across the strobe's fall, RESETB rose while the strobe still read high, and the SR latch flipped. The old settings had no such edge in the same 24 runs. trtol is back at its default, and the breakpoints and the step limit stay. Runs: 64-cycle profiles of modulator_density at tt and ss_cold with seven sets of options, and make crossed.
