@@ -4,7 +4,7 @@ PYTHON ?= python3
 # At most six simulations at once: with every core busy each run takes up to half as long again in CPU time
 JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 6 ]; then echo 6; else echo $$cores; fi)
 
-.PHONY: all sim test unit check signoff bench crossed results plots clean decimator flow
+.PHONY: all sim test unit check signoff bench crossed results plots clean decimator flow model sweep
 
 all: layout
 
@@ -20,6 +20,15 @@ decimator:
 
 flow:
 	$(PYTHON) flow/flow.py
+
+# The model at one corner, its parameters from runs of the modulator as wired
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+
+# The model from -60 to 0 dBFS and at DC up to full scale, at each corner, into doc/model_sweep.md
+sweep:
+	signoff sim sweep/sweep.toml model_sweep -j 3 --out build/sweep; status=$$?; \
+	$(PYTHON) tools/sweep_table.py --run "$(RUN)" && exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -46,11 +55,16 @@ crossed:
 		modulator_density modulator_stability startup --out build/crossed; status=$$?; \
 	$(PYTHON) tools/crossed_table.py --run "$(RUN)" && exit $$status
 
-# Tables for the README and datasheet from the last signoff run, and plots from make sndr and the layout
+# Tables for the README and datasheet from the last signoff run, and plots from make sndr, the layout
+# and two front-end runs at tt. The runs leave out the high-pass row's eight mismatch samples, which no plot reads
+PLOTS_RUNS := build/plots_runs
 plots: layout
 	$(PYTHON) tools/plots.py --bitstream build/sndr/spec/sndr_chain/tt/bitstream.txt --cycles 4096 \
 		--title "whole channel at tt, extracted front end, 4,096 cycles, -3 dBFS at 1,093.75 Hz" --output doc/chain_spectrum_tt.png
 	$(PYTHON) tools/layout_png.py build/layout/frontend.gds doc/frontend_layout.png --size 600
+	signoff sim $(CONFIG) frontend_highpass frontend_noise --corner tt --samples 0 -j 2 --out $(PLOTS_RUNS)
+	$(PYTHON) tools/plots.py --gain $(PLOTS_RUNS)/spec/frontend_highpass/tt/gain.txt $(PLOTS_RUNS)/spec/frontend_highpass/tt/gain_100k.txt \
+		--gain-output doc/frontend_gain.png --noise $(PLOTS_RUNS)/spec/frontend_noise/tt/input_noise.txt --noise-output doc/frontend_noise.png
 
 results:
 	$(PYTHON) tools/results_table.py --run "$(RUN)"

@@ -23,6 +23,8 @@ SIMULATION_TIMEOUT_S = 600              # a hung simulator fails the bench
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SOURCES = [os.path.join(ROOT, "benches", "decimator_tb.sv"), os.path.join(ROOT, "rtl", "sinc3_decimator.sv")]
+MODEL_PARAMETERS = os.path.join(ROOT, "model", "parameters_tt.svh")
+MODEL_CYCLES = 8192
 
 
 class BenchError(Exception):
@@ -113,6 +115,26 @@ def stimuli():
         bits = second_order_loop(tone(0.5, frequency, 12800, phase=0.4), SEED + frequency)
         cases[f"droop_{frequency // 1000}k"] = (tokens_of(bits), frequency)
     return cases
+
+
+def model_stimulus(folder):
+    """Bits of the modulator model with the parameters of a run at tt, a -3 dBFS tone and its kT/C noise."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import icarus
+    from transistor import MeasurementError
+    model_folder = os.path.join(folder, "model")
+    os.makedirs(model_folder, exist_ok=True)
+    if not os.path.isfile(MODEL_PARAMETERS):
+        raise BenchError(f"no model parameters {MODEL_PARAMETERS}")
+    shutil.copyfile(MODEL_PARAMETERS, os.path.join(model_folder, "parameters.svh"))
+    amplitude = SPEC_FULL_SCALE * 0.5 * 10 ** (-3 / 20)     # in volts: full scale is 0.8 of the 0.5 V reference
+    try:
+        image = icarus.compile_model(model_folder)
+        bits, _, _, _ = icarus.simulate(image, model_folder, "tone", MODEL_CYCLES, amplitude=amplitude,
+                                        frequency=1000.0, noise=True)
+    except MeasurementError as error:
+        raise BenchError(f"model stimulus: {error}") from None
+    return tokens_of(bits)
 
 
 # READING THE SIMULATION
@@ -243,7 +265,9 @@ def main(arguments=None):
 
         failures = unknown = words = 0
         tone_records = {}
-        for name, (tokens, droop_tone) in stimuli().items():
+        cases = stimuli()
+        cases["modulator_model"] = (model_stimulus(options.folder), None)
+        for name, (tokens, droop_tone) in cases.items():
             bits_path = os.path.join(options.folder, f"{name}.bits")
             out_path = os.path.join(options.folder, f"{name}.words")
             with open(bits_path, "w") as handle:

@@ -65,6 +65,7 @@ echo "trim_code = $&best_code"
 option gmin=1e-16
 ac dec 10 0.01 1e3
 let gain = db(v(xch.feoutp) - v(xch.feoutn))
+wrdata gain.txt gain
 let points = length(gain)
 let drop = gain - gain[points - 1]
 let hertz = real(frequency)
@@ -81,5 +82,12 @@ while k > 0
 end
 let gmin_shift_pct = 100*abs(corner/best_corner - 1)
 echo "gmin_shift_pct = $&gmin_shift_pct"
+
+* RESPONSE ABOVE 1 KHZ
+* The trimmed sweep stops at 1 kHz, so a second sweep on to 100 kHz shows the low-pass corner in the
+* datasheet's gain plot. It runs after the last figure is printed and changes none of them.
+ac dec 10 1e3 1e5
+let gain = db(v(xch.feoutp) - v(xch.feoutn))
+wrdata gain_100k.txt gain
 .endc
 .end

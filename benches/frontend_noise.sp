@@ -93,6 +93,7 @@ set celsius = $&degrees
 * The sweep starts at 5 kHz over 10^2.7 so that its last point falls on 5 kHz. The 0.024 Hz it takes
 * below 10 Hz adds less than 0.1 %.
 noise v(xch.feoutp, xch.feoutn) VSIGP dec 20 9.976312 5.0001k 1
+wrdata input_noise.txt noise1.inoise_spectrum
 .include noise_figures.inc
 echo "vin_uvrms = $vin_uvrms"
 echo "vin_density_10_nv = $density_10"

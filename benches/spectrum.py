@@ -12,6 +12,8 @@ from bitstream import MeasurementError  # noqa: E402
 
 REFERENCE_V = 0.5    # modulator reference, differential
 BAND_HZ = 5e3
+MID_SCALE = 2048
+WORD_MAX = 4095
 
 # IDEAL LOOP
 INPUT_GAIN_1 = 0.25
@@ -56,6 +58,21 @@ def spectrum_figures(bits, frequency, sample_rate, band=BAND_HZ):
         raise MeasurementError("the record holds values other than 0 and 1")
     signal = 2 * numpy.asarray(bits, dtype=float) - 1
     return _figures(signal, frequency, sample_rate, band)
+
+
+def word_figures(words, frequency, word_rate, band=BAND_HZ):
+    """SNDR, harmonics in dBc and tone amplitude of 12-bit offset-binary words, in units of the reference.
+
+    Code 2048 is mid-scale and 2048 codes are one reference, so a density of one stands at 4096.
+    """
+    count = len(words)
+    if count < 64:
+        raise MeasurementError(f"{count} words are too few for a spectrum")
+    if any(isinstance(word, bool) or not isinstance(word, (int, numpy.integer)) or not 0 <= word <= WORD_MAX
+           for word in words):
+        raise MeasurementError("the record holds values that are not 12-bit words")
+    signal = (numpy.asarray(words, dtype=float) - MID_SCALE) / MID_SCALE
+    return _figures(signal, frequency, word_rate, band)
 
 
 def _figures(signal, frequency, sample_rate, band):

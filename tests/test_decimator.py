@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import sys
 
 import numpy
@@ -191,5 +192,22 @@ def test_garbled_simulator_output_fails_with_no_figure(monkeypatch, tmp_path, ca
                     handle.write("word 0 0 1 0000\n")
     monkeypatch.setattr(decimator.shutil, "which", lambda name: "/bin/true")
     monkeypatch.setattr(decimator, "run", fake_run)
+    monkeypatch.setattr(decimator, "model_stimulus", lambda folder: ["0", "1"] * 64)
     assert decimator.main(["--folder", str(tmp_path)]) == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_stimulus_is_a_bitstream_of_its_tone(tmp_path):
+    tokens = decimator.model_stimulus(str(tmp_path))
+    assert len(tokens) == decimator.MODEL_CYCLES and set(tokens) == {"0", "1"}
+    bits = [int(token) for token in tokens[1024:]]
+    # a -3 dBFS tone at 1 kHz in a +-1 stream of 0.5 V: 0.566 of the reference
+    amplitude = decimator.tone_amplitude(2 * numpy.asarray(bits) - 1, 1000.0, decimator.CLOCK_HZ)
+    assert amplitude == pytest.approx(0.566, rel=0.02)
+
+
+def test_model_stimulus_without_parameters_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(decimator, "MODEL_PARAMETERS", str(tmp_path / "none.svh"))
+    with pytest.raises(decimator.BenchError):
+        decimator.model_stimulus(str(tmp_path))

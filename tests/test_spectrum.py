@@ -188,3 +188,78 @@ def test_command_fails_on_garbled_record(tmp_path):
     result = run_command(ARGUMENTS, tmp_path)
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
+
+
+# DECIMATED WORDS
+
+WORD_RATE = 20e3
+WORD_COUNT = 4096
+WORD_TONE = 205 * WORD_RATE / WORD_COUNT     # 1,000.98 Hz, coherent
+
+
+def word_record(amplitude, sigma, seed=5, frequency=WORD_TONE, count=WORD_COUNT):
+    index = numpy.arange(count)
+    noise = numpy.random.default_rng(seed).normal(0, sigma, count)
+    values = 2048 + 2048 * amplitude * numpy.sin(2 * math.pi * frequency * index / WORD_RATE + 0.4) + noise
+    return [int(value) for value in numpy.clip(numpy.round(values), 0, 4095)]
+
+
+def test_words_of_known_tone_and_floor():
+    # white noise of 4 codes rms, plus rounding, and half of the words' band counts
+    amplitude, sigma = 0.566, 4.0
+    figures = spectrum.word_figures(word_record(amplitude, sigma), WORD_TONE, WORD_RATE)
+    expected = 10 * math.log10((2048 * amplitude) ** 2 / 2 / ((sigma ** 2 + 1 / 12) * 0.5))
+    assert figures["sndr_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["fundamental_ref"] == pytest.approx(amplitude, rel=2e-3)
+
+
+def test_words_factor_of_two_in_noise_moves_sndr_six_db():
+    quiet = spectrum.word_figures(word_record(0.566, 4.0), WORD_TONE, WORD_RATE)
+    loud = spectrum.word_figures(word_record(0.566, 8.0), WORD_TONE, WORD_RATE)
+    assert quiet["sndr_db"] - loud["sndr_db"] == pytest.approx(6.0, abs=0.6)
+
+
+def test_words_of_inverted_tone_give_the_same_figures():
+    record = word_record(0.3, 4.0)
+    inverted = [4096 - word if word > 0 else 4095 for word in record]
+    upright = spectrum.word_figures(record, WORD_TONE, WORD_RATE)
+    flipped = spectrum.word_figures(inverted, WORD_TONE, WORD_RATE)
+    assert flipped["sndr_db"] == pytest.approx(upright["sndr_db"], abs=0.05)
+
+
+def test_words_read_from_mid_scale():
+    # a record read about code 0 instead of 2048 would put a full-scale step into DC and bin 1 only,
+    # so check the amplitude scale against a swapped offset: 1024 codes are half a reference
+    record = [2048 + int(round(1024 * math.sin(2 * math.pi * WORD_TONE * index / WORD_RATE))) for index in range(WORD_COUNT)]
+    assert spectrum.word_figures(record, WORD_TONE, WORD_RATE)["fundamental_ref"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_words_noise_above_band_is_left_out():
+    index = numpy.arange(WORD_COUNT)
+    base = word_record(0.5, 2.0)
+    spur = numpy.round(40 * numpy.sin(2 * math.pi * 1500 * index / WORD_COUNT)).astype(int)   # 7.3 kHz
+    figures = spectrum.word_figures(base, WORD_TONE, WORD_RATE)
+    spurred = spectrum.word_figures([int(value) for value in numpy.asarray(base) + spur], WORD_TONE, WORD_RATE)
+    assert spurred["sndr_db"] == pytest.approx(figures["sndr_db"], abs=0.1)
+    inside = numpy.round(40 * numpy.sin(2 * math.pi * 700 * index / WORD_COUNT)).astype(int)     # 3.4 kHz
+    spoiled = spectrum.word_figures([int(value) for value in numpy.asarray(base) + inside], WORD_TONE, WORD_RATE)
+    assert spoiled["sndr_db"] < figures["sndr_db"] - 10
+
+
+def test_words_outside_twelve_bits_fail():
+    record = word_record(0.3, 4.0)
+    for bad in (4096, -1):
+        with pytest.raises(spectrum.MeasurementError):
+            spectrum.word_figures(record[:-1] + [bad], WORD_TONE, WORD_RATE)
+
+
+def test_words_garbled_or_short_fail():
+    record = word_record(0.3, 4.0)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.word_figures(record[:-1] + [2048.5], WORD_TONE, WORD_RATE)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.word_figures(record[:-1] + [None], WORD_TONE, WORD_RATE)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.word_figures(record[:40], WORD_TONE, WORD_RATE)
+    with pytest.raises(spectrum.MeasurementError):
+        spectrum.word_figures(record, WORD_TONE * 1.0003, WORD_RATE)

@@ -60,8 +60,10 @@ def limit_text(row):
 
 def source_text(row, status):
     figure = row["figure"]
-    if figure.startswith(("model.", "model_agreement.")):
-        return "model"
+    if figure.startswith("model."):
+        return "model, from the schematic modulator"
+    if figure.startswith("model_agreement."):
+        return "model against the schematic modulator"
     if figure.startswith("decimator."):
         return "RTL in Icarus"
     if figure.startswith("flow."):

@@ -1,0 +1,21 @@
+// Model parameters written by model/parameters.py from the modulator as wired at tt, mismatch seed none
+localparam real LEAK1 = 9.998516112e-01;
+localparam real GAIN1 = 2.530074827e-01;
+localparam real DAC1_ONE = -1.265312188e-01;
+localparam real DAC1_ZERO = 1.265368157e-01;
+localparam real SETTLE1 = 1.372953461e-05;
+localparam real HIGH1 = 1.533146849e+00;
+localparam real LOW1 = -1.536397028e+00;
+localparam real LEAK2 = 9.996149911e-01;
+localparam real GAIN2 = 9.964965001e-01;
+localparam real DAC2_ONE = -2.491549020e-01;
+localparam real DAC2_ZERO = 2.491541680e-01;
+localparam real SETTLE2 = -4.580433018e-06;
+localparam real HIGH2 = 1.557381617e+00;
+localparam real LOW2 = -1.577012254e+00;
+localparam real THRESHOLD = 3.080662886e-03;
+localparam real RESET1 = -5.236125982e-07;
+localparam real RESET2 = -1.122685500e-09;
+localparam bit  FIRST_BIT = 1'b1;
+localparam real NOISE1 = 6.507388773e-05;
+localparam real NOISE2 = 2.563003302e-04;

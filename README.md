@@ -67,7 +67,7 @@ make flow     # the decimator through the stock OpenROAD flow alone, into build/
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`, and for the decimator Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
-Three planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (807 of 1,853 words differ). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and the drawn layout.
+Three planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (807 of 1,853 words differ). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr`, the drawn layout and runs of frontend_highpass and frontend_noise at tt in build/plots_runs.
 
 ## Simulation cost
 

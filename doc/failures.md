@@ -81,6 +81,13 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **check_setup flagged the reset input.** An input with only a set_max_delay is reported as missing its input delay, although OpenSTA times the path. The SDC gives rst_n an input delay of zero. Run: a probe SDC without it.
 - **The flow ignores openroad on PATH.** Outside a Nix shell, OPENROAD_EXE defaults to a path under the flow's own tools folder. A fault test with a stand-in openroad needs OPENROAD_EXE set. Run: the failure test with a stand-in openroad.
 
+## Model
+
+- **Decisions overlapped in integrator 2's output.** The first parameter run stopped with "decisions overlap": the comparator decided high at -1.40 mV and low at -0.38 mV, both read at the end of P1. The comparator decides in the first nanoseconds of P1, while integrator 2 is still settling from a large step (the -1.40 mV cycle followed a step of +212 mV). The comparator's threshold is now the middle of the widest gap that leaves the fewest decisions unexplained, and the count is printed as comparator_misfits (one or none in these runs). Run: model_agreement at tt, dc_input -0.4.
+- **The planted slip left no model.** With integrator 1's Ci at half size, integrator 2 clipped near +-1.5 V for most of the parameter run, and the fit of its difference equation left 148 mV rms, so the bench stopped without a figure. The fit now keeps the widest range of outputs in which the equations hold to 80 uV rms, or the best range within 5 mV rms, and an output whose run went beyond that range is limited at the extreme that it reached. Run: model at tt on a patched copy.
+- **One-sided overload clipped the model at -0.29 V.** The parameter run first ended in an overload of +0.8 V only, so integrator 1 clipped on its positive side and the negative limit was taken as the lowest output seen (-0.29 V), which lies inside normal operation. The model then gave 49.8 dB. The overload now drives each way for 24 cycles, and a side that never left the linear range is held within the supply only. Run: model at tt.
+- **Parameters depend on signoff's ngspice settings.** The same deck run by hand and through signoff gave different decisions from cycle 1, because signoff's .spiceinit sets ngbehavior=hsa and numdgt=10. The model's decks run only inside signoff's benches, so parameters and transistor runs share those settings. Run: the parameter deck at tt by hand and through signoff sim.
+
 ## Simulation cost
 
 - **Modulator runs at twice their budget.** A 64-cycle profile of modulator_density at ss_cold (ngspice `rusage`) took 0.46 CPU s a cycle, about 8 minutes for the 1,024-cycle run against 4. It had 193 timepoints a cycle at 3.5 iterations each, and 72 % of the time went into loading the 207 transistors. Of the points, 77 sat in the 16 ns after the falling edge, where thirteen strobe breakpoints each restart the step at a tenth of their spacing, and 65 were held by the 20 ns step limit in the quiet half periods. Seven breakpoints (0.5 ns apart up to 2 ns, then 3, 4 and 6 ns) and a 40 ns step limit take about 20 % of the iterations away, and trtol=10 about 12 % more, with the same integrator swings within 1 %. The bitstreams of the 64 cycles differ in 2 to 8 decisions from the old settings, as any change of step does in a loop that feeds back its own decisions. With trtol=10 the crossed run at ff, 1.62 V, 70 C and dc_input 0.5 gave one BS transition at a rising CLK edge: the solution took steps of 0.38 and 0.62 ns across the strobe's fall, RESETB rose while the strobe still read high, and the SR latch flipped. The old settings had no such edge in the same 24 runs. trtol is back at its default, and the breakpoints and the step limit stay. Runs: 64-cycle profiles of modulator_density at tt and ss_cold with seven sets of options, and make crossed.
