@@ -55,16 +55,27 @@ crossed:
 		modulator_density modulator_stability startup --out build/crossed; status=$$?; \
 	$(PYTHON) tools/crossed_table.py --run "$(RUN)" && exit $$status
 
-# Tables for the README and datasheet from the last signoff run, and plots from make sndr, the layout
+# Tables for the README and datasheet from the last signoff run, and plots from make sndr, make model, the layout
 # and two front-end runs at tt. The runs leave out the high-pass row's eight mismatch samples, which no plot reads
 PLOTS_RUNS := build/plots_runs
-plots: layout
+SNDR_RECORD := build/sndr/spec/sndr_chain/tt/bitstream.txt
+MODEL_BITS := build/model/spec/model/tt/short.bits
+plots: layout $(SNDR_RECORD) $(MODEL_BITS)
 	$(PYTHON) tools/plots.py --bitstream build/sndr/spec/sndr_chain/tt/bitstream.txt --cycles 4096 \
 		--title "whole channel at tt, extracted front end, 4,096 cycles, -3 dBFS at 1,093.75 Hz" --output doc/chain_spectrum_tt.png
 	$(PYTHON) tools/layout_png.py build/layout/frontend.gds doc/frontend_layout.png --size 600
+	$(PYTHON) tools/plots.py --bitstream build/sndr/spec/sndr_modulator/tt/bitstream.txt --cycles 4096 \
+		--model-bits build/model/spec/model/tt/short.bits --output doc/model_spectrum_tt.png \
+		--title "modulator, tt, -3 dBFS at 1,093.75 Hz, 4,096 cycles: transistors and model"
 	signoff sim $(CONFIG) frontend_highpass frontend_noise --corner tt --samples 0 -j 2 --out $(PLOTS_RUNS)
 	$(PYTHON) tools/plots.py --gain $(PLOTS_RUNS)/spec/frontend_highpass/tt/gain.txt $(PLOTS_RUNS)/spec/frontend_highpass/tt/gain_100k.txt \
 		--gain-output doc/frontend_gain.png --noise $(PLOTS_RUNS)/spec/frontend_noise/tt/input_noise.txt --noise-output doc/frontend_noise.png
+
+$(SNDR_RECORD):
+	$(MAKE) sndr
+
+$(MODEL_BITS):
+	$(MAKE) model CORNER=tt
 
 results:
 	$(PYTHON) tools/results_table.py --run "$(RUN)"

@@ -33,8 +33,10 @@ what was done, and the row or run that now covers it.
      - 0.5 V differential reference, so full scale is 0.8 of it; integrator 1
        gain 0.25 for input and DAC, integrator 2 gain 1 and 0.5
      - ``density`` rows at dc_input -0.5 and +0.5; ``modulator_density`` prints
-       ``int1_swing_v`` and ``int2_swing_v``. The model's amplitude sweep comes
-       with the model and is not built yet
+       ``int1_swing_v`` and ``int2_swing_v``. The model's amplitude sweep
+       (``make sweep``, ``doc/model_sweep.md``) runs tones to 0 dBFS and DC
+       inputs to 1.2 of full scale at each corner, with output limits taken
+       from the transistors, and records where an output clips
    * - The front end cannot swing +-0.2 V a side at ff_hot (input VSG too small
        with the well at the source) and at ss_cold (load overdrive too large)
      - serious
@@ -70,7 +72,7 @@ what was done, and the row or run that now covers it.
    * - The SNDR estimate was 10 dB optimistic
      - minor
      - The model is expected to give 65 to 67 dB; the 66 dB stretch is uncertain
-     - ``sndr`` row, with the model (not built yet)
+     - ``sndr`` and ``sndr_stretch`` rows, from the model's 12-bit words
    * - NMOS load flicker exceeded its noise budget line
      - minor
      - Budget line raised to 3 uVrms, total 5.4 uVrms against 7
@@ -104,15 +106,18 @@ what was done, and the row or run that now covers it.
      - The model takes integrator 1's input gain, its charge for each DAC
        polarity and its offset from runs of the modulator as wired, copies the
        reset release and counts the same 1,024 decisions
-     - ``model_agreement`` row; the model is not built yet and the row stands
-       in ``signoff/pending``
+     - ``model_agreement`` row at every corner and at dc_input -0.4 and 0.3.
+       The first decision is taken from a parameter run that starts at the
+       bench's own input, since the first strobe sees integrator 2 within
+       microvolts of zero
    * - The planted model fault would not reach the model, which took its
        parameters from a bench's own integrator instance
      - serious
      - The model reads its parameters from runs of the modulator level as
        wired, and the planted slip is integrator 1's Ci at half size
-     - A ``[[fault]]`` on the ``sndr`` row; not built yet, listed in
-       ``signoff/pending``
+     - The ``integrator_ci_half`` ``[[fault]]`` on the ``sndr`` row; the model
+       reads integrator 1's gain of 0.50 from the patched level, clips, and
+       loses its SNDR
    * - The 12-bit word wraps to code 0 at positive full scale (94 or more ones
        give 32768, which rounds to 4096)
      - serious
@@ -121,14 +126,14 @@ what was done, and the row or run that now covers it.
      - ``decimator_bench`` row: the ``decimator`` bench compares every word
        with a direct 94-tap convolution, on all ones, all zeros, alternating
        bits, a quarter to three quarters step, an overload of 200 ones and
-       of 200 zeros with recovery, a reset inside a stimulus and seeded
-       second-order bitstreams
+       of 200 zeros with recovery, a reset inside a stimulus, seeded
+       second-order bitstreams and the model's bitstream
    * - Each Cf tap carries a MIM bottom plate, an element well and a route,
        about 11 to 14 fF against 2 fF estimated, which raises the gain by about
        0.5 dB
      - serious
      - The schematic carried 12 to 14 fF tap estimates before drawing; the
-       drawn front end is simulated from its extraction, and Cin is 22 units,
+       drawn front end is simulated from its extraction, and Cin is 24 units,
        an even count for the common centroid, chosen against the drawn taps
      - ``gain``, ``chain`` and ``matching_ratio`` on the extracted front end
    * - CI did not fit its aim: 148 to 242 CPU minutes at 5.3 CPU minutes for a
@@ -139,11 +144,10 @@ what was done, and the row or run that now covers it.
        of one tone period (512 cycles); ``signoff/frontend.toml`` runs beside
        ``signoff/channel.toml``, and ``.ci/run`` prints its own wall and CPU
        time
-     - The cost table in the README: 133.6 CPU minutes and 24.5 minutes of
-       wall time in CI f249d79, alone on eight cores, with 4.3 minutes for a
-       1,024-cycle run against 4. The model's six agreement runs and the
-       flow are estimated to bring it to about 170 against 180; that figure
-       is confirmed only when they are in
+     - The cost table in the README: 159.9 CPU minutes and 30.6 minutes of
+       wall time in CI 21227fa with the model's six agreement runs, the flow
+       and the extraction, alone on eight cores, with 3.8 minutes for a
+       1,024-cycle run against 4
    * - The front end compresses at full scale at ff and 70 C (third harmonic
        -33 to -43 dB) while the gain row, which reads the fundamental, passes
      - serious
@@ -186,9 +190,14 @@ what was done, and the row or run that now covers it.
        70 C, 1.62 V), and the whole channel at ff_hot gives 51.3 dB of SNDR
      - serious
      - The two-stage OTA is not taken, because the specification names a
-       telescopic OTA. Levers inside the topology (input current density,
-       cascode saturation voltage, a lower common mode for the whole channel)
-       wait until the whole specification is built
+       telescopic OTA. With the whole specification built, the levers inside
+       the topology were weighed: cascode sizing and a higher input current
+       density are the first two recorded attempts (the second met -53 dB at
+       15 uVrms of noise against 7), and a lower common mode for the whole
+       channel leaves the top of the swing where it is, while the
+       standard-threshold pair that it would allow puts the negative peak
+       below the loads' floor at ss_cold. The row is out of reach inside the
+       topology
      - ``fe_hd3`` at its twelve points and at the crossings; unmet and listed
        in ``signoff/pending`` with its three attempts
    * - One 4,096-cycle record gives the SNDR to about 3 dB, since an ideal loop
@@ -196,7 +205,9 @@ what was done, and the row or run that now covers it.
      - serious
      - The model takes its own SNDR from a longer record, and is compared with
        the transistors on the same 4,096-cycle record
-     - The ``model`` bench; not built yet, listed in ``signoff/pending``
+     - The ``model`` bench: 32,768 words, whose SNDR moves by 0.3 dB or less
+       over six tone phases (``make sweep``), and ``sndr_4096_db`` beside the
+       transistor records of ``make sndr`` in the datasheet
    * - The chain starts 5 % of full scale off centre after the reset release,
        and settles through the high-pass corner
      - minor

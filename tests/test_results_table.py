@@ -40,3 +40,15 @@ def test_each_row_names_where_its_figure_comes_from():
     assert results_table.source_text({"figure": "model_agreement.density_error_pct"}, "pass") == "model against the schematic modulator"
     assert results_table.source_text({"figure": "modulator_density.error_pct"}, "pass") == "schematic"
     assert results_table.source_text({"figure": "frontend_gain.gain_db"}, "pass").startswith("extracted front end")
+
+
+def test_stretch_rows_are_read_from_the_notes():
+    notes = ["chain_typical: the specification asks for one row",
+             "stretch row sndr_stretch, met on the schematic: 67.58 dB (at least 66) at ff_hot; 3 values from 67.58 to 68",
+             "stretch row other, missed on the schematic: 60.1 dB (at least 66) at tt"]
+    items = results_table.stretch_items(notes)
+    assert set(items) == {"sndr_stretch", "other"}
+    assert items["sndr_stretch"]["status"] == "met" and items["other"]["status"] == "missed"
+    assert results_table.result_text(items["sndr_stretch"]) == ("67.58 dB", "ff_hot")
+    assert results_table.range_text(items["sndr_stretch"]) == "67.58 to 68 over 3"
+    assert results_table.stretch_items(["stretch row garbled"]) == {}

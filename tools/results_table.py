@@ -44,7 +44,19 @@ def load_report(path):
         items = report["checks"]["spec"]["items"]
     except (KeyError, TypeError):
         raise TableError(f"{path} has no spec check")
-    return report, {item["name"]: item for item in items}
+    found = {item["name"]: item for item in items}
+    found.update(stretch_items(report["checks"]["spec"].get("notes", [])))
+    return report, found
+
+
+def stretch_items(notes):
+    """Stretch rows, which signoff reports as notes: 'stretch row NAME, met on ...: FIGURE (LIMIT) at WHERE'."""
+    items = {}
+    for note in notes:
+        match = re.match(r"stretch row (\S+), (met|missed)[^:]*: (.*)$", note)
+        if match:
+            items[match.group(1)] = {"name": match.group(1), "status": match.group(2), "text": match.group(3)}
+    return items
 
 
 # TABLE
@@ -118,7 +130,10 @@ def table(rows, items, run_name, pending):
     for row in rows:
         item = items.get(row["name"])
         worst, corner = result_text(item)
-        status = "stretch" if row.get("stretch") else (item["status"] if item else "not run")
+        if row.get("stretch"):
+            status = f"stretch, {item['status']}" if item else "stretch, not run"
+        else:
+            status = item["status"] if item else "not run"
         if status == "fail" and row["name"] in pending:
             status = "open (signoff/pending)"
         lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {worst} | {corner} | {range_text(item)} | "

@@ -1,6 +1,6 @@
 # anadem-channel datasheet
 
-The channel takes a differential electrode signal through 9.6 pF input capacitors (24 units of 400 fF, the unit of the feedback capacitor) into a capacitive-feedback front end with a gain of 100. Its output drives a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz with a one-bit quantizer, so the bitstream BS carries the signal at an oversampling ratio of 64 in a 5 kHz band. Full scale is +-4 mV at the input, +-0.4 V differential at the front-end output, and 0.8 of the modulator's 0.5 V differential reference. The front end is drawn, and every figure of a bench that includes it comes from the netlist extracted from its layout, with the other blocks on their schematics. All simulations are ngspice runs on the sky130A PDK models.
+The channel takes a differential electrode signal through 9.6 pF input capacitors (24 units of 400 fF, the unit of the feedback capacitor) into a capacitive-feedback front end with a gain of 100. Its output drives a second-order switched-capacitor delta-sigma modulator clocked at 640 kHz with a one-bit quantizer, so the bitstream BS carries the signal at an oversampling ratio of 64 in a 5 kHz band. Full scale is +-4 mV at the input, +-0.4 V differential at the front-end output, and 0.8 of the modulator's 0.5 V differential reference. The front end is drawn, and every figure of a bench that includes it comes from the netlist extracted from its layout, with the other blocks on their schematics. The sinc3 decimator turns BS into 12-bit words at 20 kS/s. The specification's SNDR comes from a real-number model of the modulator whose parameters are taken, at each corner, from runs of the modulator on transistors. All simulations are ngspice runs on the sky130A PDK models.
 
 ## Operating conditions
 
@@ -14,11 +14,33 @@ The channel takes a differential electrode signal through 9.6 pF input capacitor
 | Trim | 4-bit static code, chosen at each corner for a 1.6 Hz corner |
 | Words | 12 bits at 20 kS/s, offset binary, from the sinc3 decimator on the same clock |
 
+## Pins
+
+| Pin | Direction | Level or meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | electrode, +-4 mV full scale differential |
+| CLK | input | 640 kHz, 0 or VDD |
+| RSTN | input | low resets the modulator and speeds the front end's settling |
+| VREFP, VREFN | input | 0.97 V and 0.47 V |
+| TRIM3..TRIM0 | input | static trim code, TRIM3 the MSB |
+| BS | output | bitstream, changes a few ns after the falling CLK edge and is sampled at the rising edge |
+
+The decimator's pins:
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| clk | input | the modulator's CLK |
+| rst_n | input | asynchronous, active low; clears every register and sets dout to 2048 |
+| bs | input | BS, sampled at the rising edge of clk |
+| dout[11:0] | output | word, offset binary, changes at a rising edge of clk and holds for 32 cycles |
+| valid | output | high for one clock cycle after each new word |
+
 ## Front end
 
 We use a fully differential telescopic OTA with a pfet_01v8_lvt input pair (48/2 each, 96 um2 for flicker noise) in weak inversion at 2 uA a device. The input pair's n-well is tied to VDD, which raises its VSG and gives the output room to swing +-0.2 V a side around VCM at ss_cold and at the typical corner. The NMOS loads are 100 um2 at about 0.25 V of overdrive, so their gm stays near a quarter of the inputs'. A differential-difference amplifier compares OUTP and OUTN with VCM and drives the load gates. Its degeneration resistors are strings of twenty straight res_high_po segments (about 1 Mohm each), which can be drawn inside the core.
 
-The input common mode equals the output common mode, because the pseudo-resistors carry no DC current, so the room above the positive full-scale peak is VSG(input) less 0.2 V, shared by the input device and the PMOS cascode. At 70 C that room shrinks to about 0.23 V at the fast corner, and the output compresses there: frontend_gain prints the third harmonic of a full-scale 1 kHz tone (hd3_db) and the margin from the full-scale peaks to the level where the incremental gain has fallen 1 dB (headroom_mv). The project's row fe_hd3 asks for -50 dB at 0 and 70 C and 1.62 and 1.98 V at every corner, and it is not met at 70 C (figures in the table below). Sizing alone could not reach it without failing the noise row, and a two-stage OTA that met it waits for a design review, since it changes the specified topology.
+The input common mode equals the output common mode, because the pseudo-resistors carry no DC current, so the room above the positive full-scale peak is VSG(input) less 0.2 V, shared by the input device and the PMOS cascode. At 70 C that room shrinks to about 0.23 V at the fast corner, and the output compresses there: frontend_gain prints the third harmonic of a full-scale 1 kHz tone (hd3_db) and the margin from the full-scale peaks to the level where the incremental gain has fallen 1 dB (headroom_mv). The project's row fe_hd3 asks for -50 dB at 0 and 70 C and 1.62 and 1.98 V at every corner, and it is not met at 70 C (figures in the table below). Sizing alone could not reach it without failing the noise row, a two-stage OTA that met it is not taken because the specification names a telescopic OTA, and a lower common mode for the whole channel does not move the top of the swing. The row is out of reach inside the topology (doc/failures.md).
 
 The feedback path on each side is two pseudo-resistor elements in series, and each element is two pfet_01v8 devices (0.42/8) in series with the well at their mid node. Cf is four 400 fF MIM capacitors in series (100 fF in all), and every node of the element chain sits on one of their taps. Each device then sees a quarter of the output swing, and no mid node lags the signal. The gate of each element is driven by an lvt NMOS follower whose input is the element's mid node. The follower's body is tied to its source in its own deep n-well, which brings its gain to 0.98, so the element's VSG holds while the output swings and the I-V curve stays odd. Two elements in series also halve the end-junction conduction that would otherwise floor the corner near 1.7 Hz at 70 C.
 
@@ -35,6 +57,12 @@ The front end's noise is a .noise estimate of the extracted front end with the m
 | tt | 6.36 uVrms | 569 nV/rtHz | 215 nV/rtHz | 88.5 nV/rtHz | 8.04 uA | 9.83 |
 | ss_cold | 6.52 uVrms | 582 nV/rtHz | 221 nV/rtHz | 90.8 nV/rtHz | 6.59 uA | 10.0 |
 | ff_hot | 6.25 uVrms | 560 nV/rtHz | 212 nV/rtHz | 87.0 nV/rtHz | 10.3 uA | 9.57 |
+
+![Front-end gain against frequency](frontend_gain.png)
+
+![Input-referred noise density](frontend_noise.png)
+
+The two plots are written by `tools/plots.py` (`make plots`) from runs of frontend_highpass and frontend_noise at tt on 21227fa, on the extracted front end after the trim search. The gain is the trimmed AC response at gmin 1e-16 S, with a second sweep from 1 kHz to 100 kHz. Its corners, 3 dB below the gain at 1 kHz, are 1.52 Hz and 11.1 kHz. The noise density is the .noise estimate.
 
 The front end runs from the operating point in every bench, because at 50 fA an element needs seconds to settle the inputs. Benches set gmin to 1e-15 S or lower, and frontend_highpass takes the corner again at a tenth of that value to show that gmin does not set it.
 
@@ -63,11 +91,73 @@ Each integrator samples in P1, the CLK-low half, and integrates and takes its DA
 | channel, tt (extracted front end) | 65.7 dB | -77.2 dBc | -71.0 dBc | 70.3 dB | 0 | 1.5 ns |
 | channel, ss_cold (extracted front end) | 64.6 dB | -82.9 dBc | -75.7 dBc | 70.3 dB | 0 | 4.0 ns |
 
-These records come from `make sndr` on f249d79, and every strobe of them decided. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases. The modulator's records lie 0.4 dB (tt) and 1.7 dB (ss_cold) below it. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2.
+These records come from `make sndr` on f249d79, and every strobe of them decided. The modulator's two records were run again on 21227fa, whose modulator is unchanged, and gave 69.85 and 68.59 dB, the same figures. The ideal loop gives 70.3 dB on this record and 67.4 to 71.0 dB over twenty tone phases. The modulator's records lie 0.4 dB (tt) and 1.7 dB (ss_cold) below it. The first circuit gave 31.6 dB at tt on the same record, because its comparator decided during P2.
 
 The channel's records lie 4.6 dB (tt) and 5.7 dB (ss_cold) below the ideal loop and 4.2 and 4.0 dB below the modulator alone. At tt the third harmonic is -71.0 dBc against -77.3 dBc for the modulator alone, and it is the front end's own: frontend_gain gives -56.7 dB for a full-scale tone at tt in CI f249d79, about -63 dB at -3 dBFS, which is the compression that the row fe_hd3 holds open in signoff/pending. A second share sits in bin 2 of the record (312 Hz, -72 dBc at tt against -113 dBc for the modulator alone). The record starts 12.5 us after the reset release, and this points at the front end's output offset from the release (about -22 mV at the modulator input), which settles through the high-pass corner: in the tt chain run of CI f249d79, read with the front-end outputs saved, it moved by -3.7 mV/ms over the first 0.8 ms after the release. Both records meet the 60 dB of the sndr_chain row in sndr/sndr.toml.
 
 The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol at its default, a 40 ns step, rising-edge breakpoints 0.25 ns apart) the modulator gave 68.8 and 66.6 dB and the channel 61.5 and 65.2 dB. On 58f0d2c, without the rising-edge breakpoints, the modulator gave 69.9 dB at tt and 65.8 dB at ss_cold. With trtol=10 (the decks of ce1cc16) the modulator gave 72.1 and 72.3 dB, and with thirteen strobe breakpoints and a 20 ns step 72.2 and 65.3 dB (f8bab6d). trtol is at its default because the looser setting let a crossed-corner run flip the SR latch at a sampling edge (doc/failures.md).
+
+## Model
+
+The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input, one step for each DAC polarity, a leak, a step left by the previous decision and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 192-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone and then with twice full scale each way, so that a slip in that file reaches the model. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. Figures from the model bench in CI 21227fa:
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Integrator 1 input gain | 0.25301 | 0.25545 | 0.25094 |
+| Integrator 1 step for a one, for a zero | -126.53, +126.54 mV | -127.67, +127.66 mV | -125.41, +125.42 mV |
+| Input offset | -0.011 mV | +0.009 mV | -0.008 mV |
+| Integrator 1 leak a cycle | 0.99985 | 0.99955 | 0.99977 |
+| Integrator 1 step left by the previous decision | +0.014 mV | +0.026 mV | -0.009 mV |
+| Integrator 2 gain | 0.99650 | 0.99255 | 0.99760 |
+| Integrator 2 step for a one, for a zero | -249.15, +249.15 mV | -248.22, +248.22 mV | -249.35, +249.35 mV |
+| Integrator 2 leak a cycle | 0.99962 | 0.99959 | 0.99967 |
+| Output limits, integrator 1 | -1.536 to +1.533 V | -1.469 to +1.476 V | -1.602 to +1.576 V |
+| Output limits, integrator 2 | -1.577 to +1.557 V | -1.513 to +1.503 V | -1.623 to +1.593 V |
+| Comparator threshold at integrator 2 | +3.08 mV | -3.00 mV | +1.08 mV |
+| Fit residual, integrator 1 and 2 | 70, 13 uV rms | 74, 40 uV rms | 46, 6 uV rms |
+| Sampling capacitor | 250.6 fF | 284.2 fF | 219.2 fF |
+| kT/C at integrator 1's output, a cycle | 65.1 uV rms | 58.9 uV rms | 73.8 uV rms |
+
+The comparator threshold is known only to a few millivolts: the comparator decides in the first nanoseconds of P1, while integrator 2 still settles from its last step, and the run holds few decisions near zero. Referred to the input through both integrators it is negligible, but it decides where a model run first parts from a transistor run.
+
+### Agreement with the transistors
+
+model_agreement runs the modulator on transistors for 1,026 cycles from reset at each corner and DC input, with its own deck, and the model with that corner's parameters for the same cycles, both counting the last 1,024 decisions. The model's kT/C noise is off here, because ngspice's devices are silent in transient. One decision in 1,024 is 0.244 % of full scale, and the limit is 0.5 %.
+
+| Corner | Input (of full scale) | Ones, model | Ones, transistors | Difference | Decisions alike from the first counted |
+|---|---|---|---|---|---|
+| tt | -0.4 | 349 | 348 | 0.244 % | 167 |
+| tt | +0.3 | 635 | 636 | 0.244 % | 34 |
+| ss_cold | -0.4 | 348 | 349 | 0.244 % | 108 |
+| ss_cold | +0.3 | 635 | 636 | 0.244 % | 110 |
+| ff_hot | -0.4 | 348 | 347 | 0.244 % | 28 |
+| ff_hot | +0.3 | 635 | 635 | 0 | 73 |
+
+The first decision after the release is made on integrator 2 within microvolts of zero, and it depends on the input. The agreement bench therefore starts its parameter run at its own DC input for 16 cycles and takes the first decision from there. With the first decision taken from the tone's start, the ss_cold runs started on the other decision and differed by two counts at both inputs (0.488 %, in a signoff sim run before 21227fa, doc/failures.md).
+
+### SNDR
+
+The model's own figure is the SNDR of the decimator's 12-bit words in the 5 kHz band for a -3 dBFS tone at 1,000.37 Hz over 32,768 words (1,048,832 cycles), with kT/C noise. Over six phases of the tone that record moves by 0.16 dB at tt, 0.22 dB at ss_cold and 0.30 dB at ff_hot (`make sweep`), where one 4,096-cycle record moves by 2.5 to 4.5 dB. For the comparison with the transistors the model also runs the 4,096-cycle record of `make sndr` (the same tone, the same start, the bits sampled at the same edges) without noise.
+
+| Corner | Model, 12-bit words, 32,768 words | Model, 4,096-cycle record | Transistors, same record (make sndr) | Model, 4,096 cycles over six tone phases |
+|---|---|---|---|---|
+| tt | 67.83 dB | 67.28 dB | 69.85 dB | 67.28 to 71.78 dB |
+| ss_cold | 68.00 dB | 68.76 dB | 68.59 dB | 68.76 to 71.31 dB |
+| ff_hot | 67.58 dB | 70.95 dB | not run | 67.30 to 71.34 dB |
+
+On the same record the model lies 2.6 dB below the transistors at tt and 0.2 dB above them at ss_cold, inside the spread that a 4,096-cycle record has over the tone's phase. The transistor records are `make sndr` on 21227fa's modulator, which is the modulator of f249d79 unchanged. The long record carries the kT/C noise and the 12-bit rounding, which the bitstream records leave out.
+
+![Spectrum of the model and the transistors](model_spectrum_tt.png)
+
+The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Harris window, the model's from its bench at tt in CI 21227fa and the transistors' from sndr_modulator of `make sndr` on 21227fa (`make plots`).
+
+### Amplitude sweep
+
+`make sweep` runs the model at each corner with tones from -60 to 0 dBFS and at DC inputs up to 1.2 of full scale, and records the SNDR, the integrator outputs' largest magnitude at the end of P1, and whether either output reached its limit. The tables are in `doc/model_sweep.md`.
+
+![SNDR against input amplitude](model_sweep.png)
+
+The SNDR peaks at 68.4 to 68.6 dB near -1 dBFS and is 67.5 to 67.7 dB at 0 dBFS, and the dynamic range (SNDR of 0 dB, extrapolated from -60 dBFS) is about 72 dB. Up to full scale, for tones and for DC inputs, no output reaches its limit at any corner: integrator 2 peaks at 1.05 to 1.19 V against limits of about 1.5 V, and the DC reading stays within 0.05 % of full scale. Beyond full scale integrator 2 reaches its limit at a DC input of 1.1 of full scale (0.88 of the reference): at +1.1 at tt and at -1.1 at ss_cold and ff_hot, and at both signs of 1.2 at every corner. The loop still holds its average there, and the DC reading stays within 0.06 % of full scale, so the specification's full scale keeps a margin of about 10 % to the overload. These figures come from `make sweep` on 21227fa.
 
 ## Bias
 
@@ -77,23 +167,23 @@ A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at 
 
 The decimator filters BS with three integrators at 640 kHz and three combs at 20 kS/s in 16-bit registers, and rounds the result half up to a 12-bit offset-binary word, held at 4095 so that a run of 94 ones or more reads as positive full scale and never wraps to code 0. A word is round(4096 x density), so a density of one half reads 2048, and the specification's full scale (+-4 mV at the input) spans codes 410 to 3686. The README gives the pins, the coding and the timing. The group delay is 49.5 clock periods (77.3 us) from the sampling edge to the edge that sets valid, and the first three words after a release of rst_n are partial.
 
-The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 38046c6):
+The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 21227fa, as in CI 38046c6):
 
 | Tone | Droop of the RTL | sinc3 alone |
 |---|---|---|
 | 1 kHz | 0.107 dB | 0.107 dB |
 | 5 kHz | 2.735 dB | 2.734 dB |
 
-In the same run the bench compared 1,853 words with its reference and found no difference, and no output bit was unknown at any cycle after a reset. The planted truncation slip makes 807 of the 1,853 words differ.
+In CI 21227fa the bench compared 2,109 words with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset. The planted truncation slip makes 931 of the 2,109 words differ.
 
-The stock OpenROAD flow on sky130hd routes the decimator in 665 cells (fill and taps left out) on a core of 16,819 um2, with no routing or antenna violation (CI 38046c6). With a 5 % derate, the worst setup slack is 8.35 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n, and the worst setup slack of BS is 674.7 ns. The worst hold slack is 0.21 ns at the fast corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
+The stock OpenROAD flow on sky130hd routes the decimator in 665 cells (fill and taps left out) on a core of 16,819 um2, with no routing or antenna violation (CI 21227fa, as in CI 38046c6). With a 5 % derate, the worst setup slack is 8.35 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n, and the worst setup slack of BS is 674.7 ns. The worst hold slack is 0.21 ns at the fast corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
 
 ## Figures at each corner
 
-Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. The decimator rows come from its RTL in Icarus and from its routed database, and they run once, under the name tt. fe_hd3 spans the supply and temperature points of each corner.
+Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. The sndr rows come from the model, with its parameters from runs of the modulator's schematic, and model_agreement compares the model with that schematic. The decimator rows come from its RTL in Icarus and from its routed database, and they run once, under the name tt. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI 38046c6, 2026-12-21.
+Figures from run: CI 21227fa, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
@@ -113,6 +203,9 @@ Figures from run: CI 38046c6, 2026-12-21.
 | startup_time | 2.895 | 5.93 | 0.8829 | | us |
 | startup_current | 0.5027 | 0.4172 | 0.6406 | | uA |
 | supply_current | 17.92 |  |  | | uA |
+| model_agreement | 0.2441 to 0.2441 | 0.2441 to 0.2441 | 0 to 0.2441 | | % |
+| sndr | 67.83 | 68 | 67.58 | | dB |
+| sndr_stretch | 67.83 | 68 | 67.58 | | dB |
 | decimator_bench | 0 |  |  | |  |
 | decimator_reset | 0 |  |  | |  |
 | flow_setup | 8.348 |  |  | | ns |
@@ -129,7 +222,7 @@ Figures from run: CI 38046c6, 2026-12-21.
 | matching_ratio | 0.0009 | 0.0001 | 0.0019 | | % |
 <!-- end of results table -->
 
-Noise is a .noise estimate of the front end with its switches static. ngspice's devices are silent in transient, so the modulator's kT/C noise is not in the density or chain figures.
+Noise is a .noise estimate of the front end with its switches static. ngspice's devices are silent in transient, so the modulator's kT/C noise is not in the density or chain figures. The model adds it, from the simulated sampling capacitors, in the sndr rows.
 
 ## Bitstream spectrum
 
@@ -139,11 +232,12 @@ The plot is written by `tools/plots.py` from the 4,096-cycle record of the whole
 
 ## Known limits of this cut
 
-- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI 38046c6 (as in f249d79), and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts. The two-stage OTA of the third attempt is not taken, because the specification names a telescopic OTA. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
+- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI 21227fa (as in f249d79), and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts, out of reach inside the specified topology. The two-stage OTA of the third attempt is not taken, because the specification names a telescopic OTA. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
 - The front-end benches hold CLK low, so that the front end drives integrator 1's sampling capacitors. The stopped modulator has no operating point of use: its integrators' outputs sit near the supply, and the comparator rests balanced with its tail on, drawing up to 0.24 mA from the benches' ideal supply. This does not reach the front end. Under a sustained full-scale tone at ff_hot, the input common mode drifts by -8.6 mV (limit 10 mV), against -0.4 mV before the sampling capacitors were on the outputs (doc/failures.md).
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
 - The modulator's record at ss_cold lies 1.7 dB below the ideal loop (make sndr on f249d79). With the earlier step control it lay 3.7 dB below, with a third harmonic near -70 dBc, so that shortfall moved with the simulator's settings; integrator 2's slow settling, once the main suspect, is not confirmed.
 - With an 80 ns step the implicit integration damps the latch's regeneration, so the modulator benches put seven breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does. Five more in the 3 ns after each rising edge keep the step at 0.22 ns or less in the first 1.5 ns (density runs of CI f249d79) while the strobe falls and the comparator precharges. Steps of 0.4 ns there let the SR latch flip at the sampling edge twice in about 70,000 simulated cycles.
 - The decimator is timed at ff_n40C_1v95, the fastest sky130_fd_sc_hd Liberty, since the kit has none at 1.98 V, and its worst hold slack there is 0.21 ns. Its droop (2.735 dB at 5 kHz) is not corrected on chip.
-- The model is not built, so the specification's SNDR row (from the model) and the model's agreement with the transistors stand open in signoff/pending.
+- The model carries the kT/C noise of the sampling capacitors only. The OTAs' noise, the comparator's noise and clock jitter are not in it.
+- The model's comparator threshold is known to a few millivolts only (see the model's parameters). It changes the SNDR of one 4,096-cycle record by up to a few dB and the long record by less than the phase spread.

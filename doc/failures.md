@@ -19,7 +19,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Input drift of 73 to 87 mV under a sustained full-scale tone.** With the corrected bench the first circuit drifted 87.1, 81.1 and 73.1 mV at tt, ss_cold and ff_hot. Two causes were found. Each element mid node had only a few fF to ground and lagged the 1 kHz swing by milliseconds, so the device on the output side saw the whole swing and rectified it. The gate follower's body at VSS gave it a gain of 0.84, so the element's VSG swung with the signal. Cf is now four 400 fF capacitors in series with every node of the element chain on a tap, and each follower has its body at its source in its own deep n-well (gain 0.983). Drift is now 3.66, 5.47 and -7.89 mV. Runs: frontend_drift at the three corners, and 2 s exploratory runs at ff_hot.
 - **Tolerance noise in the drift difference.** With ngspice's default tolerances the slope of the tone-minus-silence difference jumped between windows (20.5 mV at tt and 0.10 mV at ff_hot in one cut) because fA-level current errors integrate on the 10.8 pF input node. The drift deck sets reltol=1e-4 and abstol=1e-15. Run: frontend_drift at tt and ff_hot.
 
-- **Full-scale compression at 70 C and 1.62 V, open.** frontend_gain's new hd3_db read -30.1 dB at ff, 70 C, 1.62 V, -38.9 dB at ff, 70 C, 1.98 V and -42.5 dB at tt, 70 C, 1.62 V, against the project's row of -50 dB. The input common mode equals the output common mode, so the room above the positive full-scale peak is VSG(input) less 0.2 V, about 0.23 V at ff and 70 C, and the input device and the PMOS cascode share it. Three attempts are recorded. Sizing the cascode (up to 160/8) and its shift device XMLS (1 to 10 um), and the tail, gave no point below -40 dB there. A lower input W/L raises VSG but moves the pair toward moderate inversion, and the NMOS load noise then dominates: 24/4 gave -42.5 dB at 8.5 uVrms and 12/8 gave -53 dB at 15 uVrms, against the noise limit of 7 uVrms, and twice the OTA current did not close the gap. A two-stage OTA (this telescopic stage, then an NMOS common-source stage with Miller compensation) gave -79 to -82 dB at the three worst points with 6.24 uVrms, but its common-mode loop through both stages had 10 degrees of margin and a 70 mV offset at ff. It changes the specified topology, so it waits for a design review. The row fe_hd3 stays in signoff/pending with its best figure. Runs: frontend_gain at the twelve supply and temperature points of each corner, schematic, and sweeps outside CI.
+- **Full-scale compression at 70 C and 1.62 V, open.** frontend_gain's new hd3_db read -30.1 dB at ff, 70 C, 1.62 V, -38.9 dB at ff, 70 C, 1.98 V and -42.5 dB at tt, 70 C, 1.62 V, against the project's row of -50 dB. The input common mode equals the output common mode, so the room above the positive full-scale peak is VSG(input) less 0.2 V, about 0.23 V at ff and 70 C, and the input device and the PMOS cascode share it. Three attempts are recorded. Sizing the cascode (up to 160/8) and its shift device XMLS (1 to 10 um), and the tail, gave no point below -40 dB there. A lower input W/L raises VSG but moves the pair toward moderate inversion, and the NMOS load noise then dominates: 24/4 gave -42.5 dB at 8.5 uVrms and 12/8 gave -53 dB at 15 uVrms, against the noise limit of 7 uVrms, and twice the OTA current did not close the gap. A two-stage OTA (this telescopic stage, then an NMOS common-source stage with Miller compensation) gave -79 to -82 dB at the three worst points with 6.24 uVrms, but its common-mode loop through both stages had 10 degrees of margin and a 70 mV offset at ff. It changes the specified topology and is not taken. The last lever, a lower common mode for the whole channel, leaves the top of the swing where it is, because the room there is VSG(input) less the 0.2 V peak whatever the common mode, and the standard-threshold pair that it would make room for needs VCM at 0.47 V or lower at ss and 0 C, which puts the negative peak at 0.27 V, below the 0.40 V that the loads and cascodes need. The row fe_hd3 stays in signoff/pending with its best figure, out of reach inside the topology. Runs: frontend_gain at the twelve supply and temperature points of each corner, schematic, and sweeps outside CI.
 - **Noise band ended at 4.47 kHz.** `.noise dec 20 10 5k` stops at the last grid point below 5 kHz, so vin_uvrms read about 5 % low on white noise. The sweep now starts at 5 kHz / 10^2.7 so that its last point is 5 kHz. Runs: tests/cases/noise_figures.sp and frontend_noise at tt.
 - **`reset` clears the save list.** Saves placed before the trim search never applied, so later transients saved every node, and a save list left active before `.noise` voided it. Saves now follow each `reset`, and the noise run has no save list. Runs: startup and frontend_noise at tt.
 - **Tap loads raise input drift.** With 12 to 14 fF on the Cf taps, drift at ss_cold went from 5.06 to 8.97 mV, because the taps no longer split the swing into equal quarters. Run: frontend_drift at ss_cold with and without the loads.
@@ -86,6 +86,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **Decisions overlapped in integrator 2's output.** The first parameter run stopped with "decisions overlap": the comparator decided high at -1.40 mV and low at -0.38 mV, both read at the end of P1. The comparator decides in the first nanoseconds of P1, while integrator 2 is still settling from a large step (the -1.40 mV cycle followed a step of +212 mV). The comparator's threshold is now the middle of the widest gap that leaves the fewest decisions unexplained, and the count is printed as comparator_misfits (one or none in these runs). Run: model_agreement at tt, dc_input -0.4.
 - **The planted slip left no model.** With integrator 1's Ci at half size, integrator 2 clipped near +-1.5 V for most of the parameter run, and the fit of its difference equation left 148 mV rms, so the bench stopped without a figure. The fit now keeps the widest range of outputs in which the equations hold to 80 uV rms, or the best range within 5 mV rms, and an output whose run went beyond that range is limited at the extreme that it reached. Run: model at tt on a patched copy.
 - **One-sided overload clipped the model at -0.29 V.** The parameter run first ended in an overload of +0.8 V only, so integrator 1 clipped on its positive side and the negative limit was taken as the lowest output seen (-0.29 V), which lies inside normal operation. The model then gave 49.8 dB. The overload now drives each way for 24 cycles, and a side that never left the linear range is held within the supply only. Run: model at tt.
+- **First decision taken from the wrong run.** With the reset states and first decision taken from the parameter run's tone, model_agreement at ss_cold started on a zero where the transistors started on a one, at both inputs, and the counts differed by two (0.488 % against 0.5 %). The first strobe sees integrator 2 within microvolts of zero, so the decision depends on the input. The agreement bench now starts its parameter run at its own DC input for 16 cycles, and every point differs by one count or none. Run: model_agreement at every corner through signoff sim, before and after.
 - **Parameters depend on signoff's ngspice settings.** The same deck run by hand and through signoff gave different decisions from cycle 1, because signoff's .spiceinit sets ngbehavior=hsa and numdgt=10. The model's decks run only inside signoff's benches, so parameters and transistor runs share those settings. Run: the parameter deck at tt by hand and through signoff sim.
 
 ## Simulation cost

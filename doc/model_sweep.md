@@ -1,4 +1,4 @@
-Model amplitude sweep from `make sweep` (make sweep on the working tree after 9d50e8d, not committed). Figures come from the model, with parameters taken at each corner from runs of the modulator as wired.
+Model amplitude sweep from `make sweep` (make sweep on 21227fa). Figures come from the model, with parameters taken at each corner from runs of the modulator as wired.
 
 ### Tones, -3 dBFS to 0 dBFS and below (32,768 words a record)
 
@@ -20,12 +20,16 @@ Model amplitude sweep from `make sweep` (make sweep on the working tree after 9d
 
 | Input (of full scale) | Error tt (% FS) | Error ss_cold (% FS) | Error ff_hot (% FS) | Swing 1 / 2 tt (V) | Swing 1 / 2 ss_cold (V) | Swing 1 / 2 ff_hot (V) | Clipped |
 |---|---|---|---|---|---|---|---|
+| -1.2 | +0.06 | +0.03 | +0.02 | 0.44 / 1.58 | 0.50 / 1.51 | 0.49 / 1.62 | tt, ss_cold, ff_hot |
+| -1.1 | +0.05 | +0.02 | +0.02 | 0.40 / 1.16 | 0.46 / 1.51 | 0.46 / 1.62 | ss_cold, ff_hot |
 | -1.0 | +0.05 | +0.02 | +0.02 | 0.41 / 1.01 | 0.43 / 1.17 | 0.43 / 1.16 | no |
 | -0.8 | +0.04 | +0.02 | +0.01 | 0.39 / 0.72 | 0.39 / 0.73 | 0.39 / 0.70 | no |
 | -0.5 | +0.03 | +0.01 | +0.01 | 0.32 / 0.45 | 0.32 / 0.46 | 0.31 / 0.45 | no |
 | +0.5 | -0.02 | -0.01 | +0.00 | 0.32 / 0.46 | 0.32 / 0.45 | 0.31 / 0.45 | no |
 | +0.8 | -0.03 | -0.02 | -0.00 | 0.39 / 0.73 | 0.39 / 0.72 | 0.39 / 0.70 | no |
 | +1.0 | -0.04 | -0.02 | -0.00 | 0.43 / 1.16 | 0.41 / 1.03 | 0.41 / 1.03 | no |
+| +1.1 | -0.04 | -0.02 | -0.01 | 0.46 / 1.56 | 0.41 / 1.25 | 0.40 / 1.17 | tt |
+| +1.2 | -0.04 | -0.03 | -0.01 | 0.49 / 1.56 | 0.44 / 1.50 | 0.44 / 1.59 | tt, ss_cold, ff_hot |
 
 ### Spread over the tone's phase at -3 dBFS
 
