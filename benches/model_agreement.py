@@ -44,7 +44,7 @@ def main(arguments=None):
         if not options.folder:
             raise MeasurementError("no run folder: SIGNOFF_DIR is not set")
         dc_input = bitstream.environment_float("SIGNOFF_DC_INPUT")
-        _, image = icarus.prepare(options.folder, lead=dc_input * SPEC_FULL_SCALE_V)
+        _, image = icarus.prepare(options.folder, start=dc_input * SPEC_FULL_SCALE_V)
         from_model = model_bits(image, options.folder, dc_input)
         from_transistors = transistor_bits(options.folder, dc_input)
         differing = next((index for index, (a, b) in enumerate(zip(from_model, from_transistors)) if a != b), COUNTED)

@@ -71,10 +71,10 @@ def simulate(image, folder, name, cycles, dc=0.0, amplitude=0.0, frequency=0.0, 
     return bits, words, float(figures["swing1"]), float(figures["swing2"])
 
 
-def prepare(folder, lead=None):
+def prepare(folder, start=None):
     """Parameters from the runs of the modulator as wired, printed and written for the model, and its image."""
     import parameters
-    values = parameters.extract(folder, lead)
+    values = parameters.extract(folder, start)
     parameters.print_figures(values)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     seed = os.environ.get("SIGNOFF_SEED") or "none"

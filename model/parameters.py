@@ -12,7 +12,7 @@ BOLTZMANN = 1.380649e-23
 EXTRACTION_CYCLES = 192
 EXTRACTION_AMPLITUDE_V = 0.2832     # -3 dBFS, differential
 EXTRACTION_PERIOD_CYCLES = 48       # 13.3 kHz, three periods
-LEAD_CYCLES = 16                    # at the input of the run that the model is to follow
+START_CYCLES = 16                   # at the input of the run that the model is to follow
 OVERLOAD_CYCLES = 48                # then twice full scale, each way, to find where the outputs clip
 OVERLOAD_V = 0.8
 FIT_GOAL_V = 80e-6                  # residual of a fit within the linear range
@@ -25,18 +25,18 @@ NAMES = ["LEAK1", "GAIN1", "DAC1_ONE", "DAC1_ZERO", "SETTLE1", "HIGH1", "LOW1",
 
 # EXTRACTION RUN
 
-def extraction_input(lead=None, cycles=EXTRACTION_CYCLES):
+def extraction_input(start=None, cycles=EXTRACTION_CYCLES):
     """A -3 dBFS sine through the integrators' range, then an overload that drives them into their limits.
 
-    With a lead level, the run starts at that DC input, so that its reset release is the one that a
+    With a start level, the run begins at that DC input, so that its reset release is the one that a
     run at that input sees.
     """
     tone = cycles - OVERLOAD_CYCLES
     turn = cycles - OVERLOAD_CYCLES // 2
     values = []
     for index in range(cycles + 1):
-        if lead is not None and index < LEAD_CYCLES:
-            values.append(lead)
+        if start is not None and index < START_CYCLES:
+            values.append(start)
         elif index < tone:
             values.append(EXTRACTION_AMPLITUDE_V * math.sin(2 * math.pi * index / EXTRACTION_PERIOD_CYCLES))
         else:
@@ -210,15 +210,15 @@ def ktc_noise(capacitance, gain, kelvin):
 
 # ALL PARAMETERS
 
-def extract(folder, lead=None):
+def extract(folder, start=None):
     """Parameters from one run of the modulator as wired. The reset release and first decision are those
-    of a run that starts at the lead input (volts), or at the -3 dBFS tone's start without one.
+    of a run that begins at the start input (volts), or at the -3 dBFS tone's start without one.
 
     The comparator decides on integrator 2 within a few uV of zero at the first strobe after the
     release, so that decision depends on the input and is taken from a run that starts at it.
     """
     os.makedirs(folder, exist_ok=True)
-    states = transistor.run(folder, "extraction", extraction_input(lead), EXTRACTION_CYCLES)
+    states = transistor.run(folder, "extraction", extraction_input(start), EXTRACTION_CYCLES)
     rows = transistor.read_states(states, EXTRACTION_CYCLES)
     values = fit_integrators(rows)
     values["THRESHOLD"], values["MISFITS"] = threshold(rows)
