@@ -144,10 +144,11 @@ what was done, and the row or run that now covers it.
        of one tone period (512 cycles); ``signoff/frontend.toml`` runs beside
        ``signoff/channel.toml``, and ``.ci/run`` prints its own wall and CPU
        time
-     - The cost table in the README: 159.9 CPU minutes and 30.6 minutes of
-       wall time in CI 21227fa with the model's six agreement runs, the flow
-       and the extraction, alone on eight cores, with 3.8 minutes for a
-       1,024-cycle run against 4
+     - The cost table in the README: 147.0 CPU minutes and 27.4 minutes of
+       wall time in CI 6d6bf04 (156 to 160 in two earlier runs of the same
+       simulations) with the model's six agreement runs, the flow and the
+       extraction, alone on eight cores, with 3.6 minutes for a 1,024-cycle
+       run against 4
    * - The front end compresses at full scale at ff and 70 C (third harmonic
        -33 to -43 dB) while the gain row, which reads the fundamental, passes
      - serious

@@ -11,46 +11,46 @@ anadem-channel is one neural recording channel for a cortical probe chip, built 
 
 ## Results
 
-Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. Its "worst" column is the figure that signoff judged nearest either limit, and "all values" gives the range over the corners, samples and points of the row. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. The decimator's rows come from its RTL in Icarus and from its routed database after the stock OpenROAD flow. These benches run once, and signoff files their figures under tt, but the flow times its own slow and fast Liberty corners (setup at the slow one, hold at the fast one). The model's rows come from the model, whose parameters are taken at each corner from runs of the modulator's schematic, and model_agreement compares it with the modulator on transistors. Only the project's own row fe_hd3 stands open in `signoff/pending`: the front end misses it at 70 C and at ff, 0 C, 1.62 V, and three recorded attempts and the analysis there show it out of reach inside the specified telescopic OTA. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI 21227fa).
+Every row of the specification's locked tables is below, with the project's own rows after them. The table is written by `tools/results_table.py` from the reports of the named run. Its "worst" column is the figure that signoff judged nearest either limit, and "all values" gives the range over the corners, samples and points of the row. The "from" column says where each figure comes from: the front end is simulated from its extracted layout, and the modulator, bias and trim DAC from their schematics. The decimator's rows come from its RTL in Icarus and from its routed database after the stock OpenROAD flow. These benches run once, and signoff files their figures under tt, but the flow times its own slow and fast Liberty corners (setup at the slow one, hold at the fast one). The model's rows come from the model, whose parameters are taken at each corner from runs of the modulator's schematic, and model_agreement compares it with the modulator on transistors. Only the project's own row fe_hd3 stands open in `signoff/pending`: the front end misses it at 70 C and at ff, 0 C, 1.62 V, and three recorded attempts and the analysis there show it out of reach inside the specified telescopic OTA. The drawn front end covers 54,236 um2 (frontend.area_um2 in CI 6d6bf04).
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
 Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | all values | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.077 dB | tt sample 8 | 40.001 to 40.077 over 8 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.10647 Hz | tt sample 2 | 1.1065 to 1.7643 over 8 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI 21227fa, 2026-12-21 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI 21227fa, 2026-12-21 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI 21227fa, 2026-12-21 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI 21227fa, 2026-12-21 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI 21227fa, 2026-12-21 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI 21227fa, 2026-12-21 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | 0.2441 % | tt dc_input=-0.4 | 0 to 0.2441 over 6 | pass | model against the schematic modulator | CI 21227fa, 2026-12-21 |
-| sndr | model.sndr_db | >= 60 dB | 67.58 dB | ff_hot | 67.58 to 68 over 3 | pass | model, from the schematic modulator | CI 21227fa, 2026-12-21 |
-| sndr_stretch | model.sndr_db | >= 66 dB | 67.58 dB | ff_hot | 67.58 to 68 over 3 | stretch, met | model, from the schematic modulator | CI 21227fa, 2026-12-21 |
-| decimator_bench | decimator.failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 21227fa, 2026-12-21 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 21227fa, 2026-12-21 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 8.3476 ns | tt |  | pass | routed decimator, stock flow | CI 21227fa, 2026-12-21 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.2098 ns | tt |  | pass | routed decimator, stock flow | CI 21227fa, 2026-12-21 |
-| flow_violations | flow.violations | <= 0 | 0 | tt |  | pass | routed decimator, stock flow | CI 21227fa, 2026-12-21 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI 21227fa, 2026-12-21 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI 21227fa, 2026-12-21 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI 21227fa, 2026-12-21 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI 21227fa, 2026-12-21 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.077 dB | tt sample 8 | 40.001 to 40.077 over 8 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.10647 Hz | tt sample 2 | 1.1065 to 1.7643 over 8 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI 6d6bf04, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI 6d6bf04, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI 6d6bf04, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI 6d6bf04, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI 6d6bf04, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI 6d6bf04, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | 0.2441 % | tt dc_input=-0.4 | 0 to 0.2441 over 6 | pass | model against the schematic modulator | CI 6d6bf04, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | 67.58 dB | ff_hot | 67.58 to 68 over 3 | pass | model, from the schematic modulator | CI 6d6bf04, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | 67.58 dB | ff_hot | 67.58 to 68 over 3 | stretch, met | model, from the schematic modulator | CI 6d6bf04, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 6d6bf04, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 6d6bf04, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 8.3476 ns | tt |  | pass | routed decimator, stock flow | CI 6d6bf04, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.2098 ns | tt |  | pass | routed decimator, stock flow | CI 6d6bf04, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | 0 | tt |  | pass | routed decimator, stock flow | CI 6d6bf04, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | out_of_reach of fe_hd3: there is no file cascode up to 160/8, its level-shift de |  |  | error | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI 6d6bf04, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI 6d6bf04, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI 6d6bf04, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI 6d6bf04, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it
@@ -69,7 +69,7 @@ make sweep RUN="..."  # the model's amplitude sweep at each corner, into doc/mod
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`, and for the decimator and the model Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
-Four planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/integrator_ci_half.patch` draws integrator 1's Ci at half size in `spice/modulator.spice`, and the model's sndr row must fail (44.96 to 45.14 dB in CI 21227fa, where the model read integrator 1's gain as 0.50). `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (931 of 2,109 words differ). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and `make model`, the drawn layout and runs of frontend_highpass and frontend_noise at tt in build/plots_runs.
+Four planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/integrator_ci_half.patch` draws integrator 1's Ci at half size in `spice/modulator.spice`, and the model's sndr row must fail (44.96 to 45.14 dB in CI 6d6bf04, where the model read integrator 1's gain as 0.50). `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (931 of 2,109 words differ). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and `make model`, the drawn layout and runs of frontend_highpass and frontend_noise at tt in build/plots_runs.
 
 ## Model
 
@@ -102,27 +102,27 @@ Each ngspice run takes one thread, and signoff spreads the runs over the cores. 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
 | Configuration | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|---|
-| channel | modulator_density | 20 | 279 | 76.8 |
-| channel | model_agreement | 6 | 289 | 27.8 |
-| channel | chain | 3 | 278 | 13.2 |
-| channel | frontend_gain | 23 | 37 | 11.7 |
-| channel | frontend_drift | 3 | 242 | 11.5 |
-| channel | model | 3 | 68 | 3.2 |
-| channel | frontend_highpass | 11 | 15 | 2.3 |
-| channel | flow | 1 | 136 | 2.3 |
-| channel | frontend_noise | 3 | 34 | 1.5 |
-| channel | frontend_powerup | 3 | 17 | 0.8 |
-| channel | modulator_stability | 3 | 7 | 0.3 |
-| channel | frontend_stability | 1 | 13 | 0.2 |
+| channel | modulator_density | 20 | 266 | 72.9 |
+| channel | model_agreement | 6 | 258 | 23.4 |
+| channel | chain | 3 | 278 | 12.9 |
+| channel | frontend_gain | 23 | 32 | 10.3 |
+| channel | frontend_drift | 3 | 198 | 9.6 |
+| channel | model | 3 | 59 | 2.9 |
+| channel | frontend_highpass | 11 | 14 | 2.3 |
+| channel | flow | 1 | 134 | 2.2 |
+| channel | frontend_noise | 3 | 41 | 1.9 |
+| channel | frontend_powerup | 3 | 19 | 0.8 |
+| channel | frontend_stability | 1 | 16 | 0.3 |
+| channel | modulator_stability | 3 | 5 | 0.2 |
 | channel | startup | 3 | 2 | 0.1 |
 | channel | decimator | 1 | 3 | 0.1 |
-| frontend | frontend_matching | 3 | 33 | 1.2 |
-| all | | | | 152.9 |
+| frontend | frontend_matching | 3 | 27 | 0.7 |
+| all | | | | 140.6 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI 21227fa, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) took 30 min 34 s of wall time and 159 min 51 s of CPU time, as it printed, and exited 0. The runs of the table add up to 152.9 minutes, and the rest is the planted faults, the layout and its extraction, signoff's own checks and the tests. The 1,024-cycle modulator runs took 3.8 minutes on average in modulator_density and 279 s at most, against a target of 4. The CPU time of runs of the same simulations has differed by up to a fifth from one run to the next on this machine, so its speed is part of every cost figure.
+The whole `.ci/run` of that run (CI 6d6bf04, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) took 27 min 26 s of wall time and 147 min 2 s of CPU time, as it printed, and exited 0. The runs of the table add up to 140.6 minutes, and the rest is the planted faults, the layout and its extraction, signoff's own checks and the tests. The 1,024-cycle modulator runs took 3.6 minutes on average in modulator_density and 266 s at most, against a target of 4. The same simulations took 159 min 51 s of CPU time in CI 21227fa and 156 min 17 s in CI cdabc4b on this machine, with the same figures, so its speed is part of every cost figure.
 
-The model's benches added 31 minutes: six agreement runs of 4.6 minutes each (a 192-cycle parameter run of about 35 s and a 1,026-cycle transistor run) and three model runs of about a minute (the parameter run, then 1,048,832 cycles of the model in Icarus in about 21 s). The planted Ci slip reruns the model bench at each corner. The decimator bench takes 3 s with the model's stimulus. The flow is the one run that uses more than one thread: it took 136 s of wall time on four cores. The whole run stays under the 180 CPU minutes that CI allows, with 20 to spare, and near its aim of 30 minutes on eight cores. On a machine with two cores its work would take at least 80 minutes of wall time (half the CPU time), inside CI's limit of 120 minutes, an estimate that has not been run.
+The model's benches added 26 minutes: six agreement runs of 3.9 minutes each (a 192-cycle parameter run of about 35 s and a 1,026-cycle transistor run) and three model runs of about a minute (the parameter run, then 1,048,832 cycles of the model in Icarus in about 21 s). The planted Ci slip reruns the model bench at each corner. The decimator bench takes 3 s with the model's stimulus. The flow is the one run that uses more than one thread: it took 134 s of wall time on four cores. The whole run stays under the 180 CPU minutes that CI allows, with 20 to 33 to spare over the three runs, and near its aim of 30 minutes on eight cores. On a machine with two cores its work would take at least 75 to 80 minutes of wall time (half the CPU time), inside CI's limit of 120 minutes, an estimate that has not been run.
 
 The runs' wall times added up to 389 minutes in CI 08cd280, to 199 minutes in CI fa4c01f, to 133 minutes in CI f249d79 and to 106 minutes in CI 38046c6, before the model's runs. The changes up to f249d79, in order:
 

@@ -99,7 +99,7 @@ The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol a
 
 ## Model
 
-The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input, one step for each DAC polarity, a leak, a step left by the previous decision and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 192-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone and then with twice full scale each way, so that a slip in that file reaches the model. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. Figures from the model bench in CI 21227fa:
+The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input, one step for each DAC polarity, a leak, a step left by the previous decision and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 192-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone and then with twice full scale each way, so that a slip in that file reaches the model. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. Figures from the model bench in CI 6d6bf04 (the same in CI 21227fa):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -149,7 +149,7 @@ On the same record the model lies 2.6 dB below the transistors at tt and 0.2 dB 
 
 ![Spectrum of the model and the transistors](model_spectrum_tt.png)
 
-The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Harris window, the model's from its bench at tt in CI 21227fa and the transistors' from sndr_modulator of `make sndr` on 21227fa (`make plots`).
+The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Harris window, the model's from its bench at tt in CI 6d6bf04 and the transistors' from sndr_modulator of `make sndr` on 21227fa (`make plots`).
 
 ### Amplitude sweep
 
@@ -167,23 +167,23 @@ A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at 
 
 The decimator filters BS with three integrators at 640 kHz and three combs at 20 kS/s in 16-bit registers, and rounds the result half up to a 12-bit offset-binary word, held at 4095 so that a run of 94 ones or more reads as positive full scale and never wraps to code 0. A word is round(4096 x density), so a density of one half reads 2048, and the specification's full scale (+-4 mV at the input) spans codes 410 to 3686. The README gives the pins, the coding and the timing. The group delay is 49.5 clock periods (77.3 us) from the sampling edge to the edge that sets valid, and the first three words after a release of rst_n are partial.
 
-The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 21227fa, as in CI 38046c6):
+The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 6d6bf04, as in CI 38046c6):
 
 | Tone | Droop of the RTL | sinc3 alone |
 |---|---|---|
 | 1 kHz | 0.107 dB | 0.107 dB |
 | 5 kHz | 2.735 dB | 2.734 dB |
 
-In CI 21227fa the bench compared 2,109 words with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset. The planted truncation slip makes 931 of the 2,109 words differ.
+In CI 6d6bf04 the bench compared 2,109 words with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset. The planted truncation slip makes 931 of the 2,109 words differ.
 
-The stock OpenROAD flow on sky130hd routes the decimator in 665 cells (fill and taps left out) on a core of 16,819 um2, with no routing or antenna violation (CI 21227fa, as in CI 38046c6). With a 5 % derate, the worst setup slack is 8.35 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n, and the worst setup slack of BS is 674.7 ns. The worst hold slack is 0.21 ns at the fast corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
+The stock OpenROAD flow on sky130hd routes the decimator in 665 cells (fill and taps left out) on a core of 16,819 um2, with no routing or antenna violation (CI 6d6bf04, as in CI 38046c6). With a 5 % derate, the worst setup slack is 8.35 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n, and the worst setup slack of BS is 674.7 ns. The worst hold slack is 0.21 ns at the fast corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
 
 ## Figures at each corner
 
 Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. The sndr rows come from the model, with its parameters from runs of the modulator's schematic, and model_agreement compares the model with that schematic. The decimator rows come from its RTL in Icarus and from its routed database, and they run once, under the name tt. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI 21227fa, 2026-12-21.
+Figures from run: CI 6d6bf04, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
@@ -232,7 +232,7 @@ The plot is written by `tools/plots.py` from the 4,096-cycle record of the whole
 
 ## Known limits of this cut
 
-- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI 21227fa (as in f249d79), and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts, out of reach inside the specified topology. The two-stage OTA of the third attempt is not taken, because the specification names a telescopic OTA. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
+- The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI 6d6bf04 (as in f249d79), and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts, out of reach inside the specified topology. The two-stage OTA of the third attempt is not taken, because the specification names a telescopic OTA. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
 - The front-end benches hold CLK low, so that the front end drives integrator 1's sampling capacitors. The stopped modulator has no operating point of use: its integrators' outputs sit near the supply, and the comparator rests balanced with its tail on, drawing up to 0.24 mA from the benches' ideal supply. This does not reach the front end. Under a sustained full-scale tone at ff_hot, the input common mode drifts by -8.6 mV (limit 10 mV), against -0.4 mV before the sampling capacitors were on the outputs (doc/failures.md).
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
