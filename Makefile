@@ -55,24 +55,28 @@ crossed:
 		modulator_density modulator_stability startup --out build/crossed; status=$$?; \
 	$(PYTHON) tools/crossed_table.py --run "$(RUN)" && exit $$status
 
-# Tables for the README and datasheet from the last signoff run, and plots from make sndr, make model, the layout
-# and two front-end runs at tt. The runs leave out the high-pass row's eight mismatch samples, which no plot reads
+# Tables for the README and datasheet from the last signoff run, and plots from make sndr, make sndr_chain, make model,
+# the layout and two front-end runs at tt. The runs leave out the high-pass row's eight mismatch samples, which no plot reads
 PLOTS_RUNS := build/plots_runs
-SNDR_RECORD := build/sndr/spec/sndr_chain/tt/bitstream.txt
+CHAIN_RECORD := build/sndr_chain/spec/sndr_chain/tt/bitstream.txt
+MODULATOR_RECORD := build/sndr/spec/sndr_modulator/tt_phase_deg_0/bitstream.txt
 MODEL_BITS := build/model/spec/model/tt/short.bits
-plots: layout $(SNDR_RECORD) $(MODEL_BITS)
-	$(PYTHON) tools/plots.py --bitstream build/sndr/spec/sndr_chain/tt/bitstream.txt --cycles 4096 \
+plots: layout $(CHAIN_RECORD) $(MODULATOR_RECORD) $(MODEL_BITS)
+	$(PYTHON) tools/plots.py --bitstream $(CHAIN_RECORD) --cycles 4096 \
 		--title "whole channel at tt, extracted front end, 4,096 cycles, -3 dBFS at 1,093.75 Hz" --output doc/chain_spectrum_tt.png
 	$(PYTHON) tools/layout_png.py build/layout/frontend.gds doc/frontend_layout.png --size 600
-	$(PYTHON) tools/plots.py --bitstream build/sndr/spec/sndr_modulator/tt/bitstream.txt --cycles 4096 \
-		--model-bits build/model/spec/model/tt/short.bits --output doc/model_spectrum_tt.png \
+	$(PYTHON) tools/plots.py --bitstream $(MODULATOR_RECORD) --cycles 4096 \
+		--model-bits $(MODEL_BITS) --output doc/model_spectrum_tt.png \
 		--title "modulator, tt, -3 dBFS at 1,093.75 Hz, 4,096 cycles: transistors and model"
 	signoff sim $(CONFIG) frontend_highpass frontend_noise --corner tt --samples 0 -j 2 --out $(PLOTS_RUNS)
 	$(PYTHON) tools/plots.py --gain $(PLOTS_RUNS)/spec/frontend_highpass/tt/gain.txt $(PLOTS_RUNS)/spec/frontend_highpass/tt/gain_100k.txt \
 		--gain-output doc/frontend_gain.png --noise $(PLOTS_RUNS)/spec/frontend_noise/tt/input_noise.txt --noise-output doc/frontend_noise.png
 
-$(SNDR_RECORD):
-	$(MAKE) sndr
+$(CHAIN_RECORD):
+	$(MAKE) sndr_chain
+
+$(MODULATOR_RECORD):
+	$(MAKE) sndr RUN="$(RUN)"
 
 $(MODEL_BITS):
 	$(MAKE) model CORNER=tt
@@ -80,14 +84,30 @@ $(MODEL_BITS):
 results:
 	$(PYTHON) tools/results_table.py --run "$(RUN)"
 	$(PYTHON) tools/cost_table.py
+	$(PYTHON) tools/model_table.py --run "$(RUN)"
 
 clean:
 	rm -rf build
 
-# Transistor SNDR record, 4,096 cycles of the modulator alone and of the whole channel at tt and ss_cold
-.PHONY: sndr
+# SNDR RECORDS
+# The modulator on transistors for 4,096 cycles at each corner and two tone phases, then the model on the same records
+# and the table in doc/datasheet.md. Each transistor run takes about 11 minutes of one core
+SNDR_RUNS := build/sndr
+SNDR_MODEL_RUNS ?= build/sndr_model
+.PHONY: sndr sndr_model sndr_chain
 sndr:
-	signoff sim sndr/sndr.toml sndr_modulator sndr_chain --out build/sndr
+	signoff sim sndr/sndr.toml sndr_modulator -j 3 --out $(SNDR_RUNS); status=$$?; \
+	$(MAKE) sndr_model RUN="$(RUN)" && exit $$status
+
+# The model side alone, against the transistor records already in build/sndr
+sndr_model:
+	signoff sim sndr/sndr.toml sndr_model -j 3 --out $(SNDR_MODEL_RUNS); status=$$?; \
+	$(PYTHON) tools/sndr_table.py --values $(SNDR_RUNS)/spec/values.csv $(SNDR_MODEL_RUNS)/spec/values.csv \
+		--run "$(RUN)" && exit $$status
+
+# The whole channel for 4,096 cycles at tt and ss_cold, in its own folder because a run empties its --out
+sndr_chain:
+	signoff sim sndr/sndr.toml sndr_chain -j 2 --out build/sndr_chain
 
 # Drawn front end, from the sizes in its schematics
 .PHONY: layout

@@ -4,19 +4,15 @@ import os
 import shutil
 import subprocess
 import sys
+from typing import NamedTuple
 
 import numpy
 
-RATIO = 32
 ORDER = 3
-TAPS = ORDER * (RATIO - 1) + 1          # 94
-FULL_SCALE = RATIO ** ORDER             # 32768, the filter's result for a run of ones
-ROUND_SHIFT = 3                         # 16-bit result to 12-bit word
-WORD_MAX = 4095
-MID_SCALE = 2048
 LATENCY = 3                             # integrator registers between the sampling edge and the combs
+SYNC_EDGES = 2                          # lfp reaches the mode register through two flops
+PARTIAL_WORDS = 3                       # words after a restart whose window reaches back past it
 CLOCK_HZ = 640e3
-WORD_RATE_HZ = CLOCK_HZ / RATIO
 SPEC_FULL_SCALE = 0.8                   # specification's full scale over the modulator reference
 SEED = 7
 SIMULATION_TIMEOUT_S = 600              # a hung simulator fails the bench
@@ -31,44 +27,104 @@ class BenchError(Exception):
     pass
 
 
+class Mode(NamedTuple):
+    ratio: int
+    round_shift: int                    # bits of the filter's result below the word
+    word_max: int
+
+    @property
+    def full_scale(self):
+        return self.ratio ** ORDER      # the filter's result for a run of ones
+
+    @property
+    def mid_scale(self):
+        return (self.word_max + 1) // 2
+
+    @property
+    def word_rate_hz(self):
+        return CLOCK_HZ / self.ratio
+
+
+NORMAL = Mode(ratio=32, round_shift=3, word_max=4095)        # 94 taps, 12-bit words at 20 kS/s
+LFP = Mode(ratio=256, round_shift=8, word_max=65535)         # 766 taps, 16-bit words at 2.5 kS/s
+
+
 # REFERENCE
 # A direct convolution with the sinc3 kernel, so that it shares no structure with the RTL's
 # integrators and combs.
 
-def sinc3_kernel():
-    box = numpy.ones(RATIO, dtype=numpy.int64)
+def sinc3_kernel(mode=NORMAL):
+    box = numpy.ones(mode.ratio, dtype=numpy.int64)
     return numpy.convolve(numpy.convolve(box, box), box)
 
 
-def round_word(value):
-    """16-bit filter result to a 12-bit word: round half up, and hold 4096 at 4095."""
+def round_word(value, mode=NORMAL):
+    """Filter result to a word: round half up, and hold a run of ones (4096 or 65536) at the top code."""
     value = int(value)
-    if not 0 <= value <= FULL_SCALE:
-        raise BenchError(f"filter result {value} outside 0 to {FULL_SCALE}")
-    return min((value + (1 << (ROUND_SHIFT - 1))) >> ROUND_SHIFT, WORD_MAX)
+    if not 0 <= value <= mode.full_scale:
+        raise BenchError(f"filter result {value} outside 0 to {mode.full_scale}")
+    return min((value + (1 << (mode.round_shift - 1))) >> mode.round_shift, mode.word_max)
 
 
-def reference_words(bits):
-    """Words of one segment: word m covers the samples up to index 32 m + 28."""
+def reference_words(bits, mode=NORMAL):
+    """Words from the start of the filter: word m covers the samples up to index R m + R - 4."""
     samples = numpy.array(bits, dtype=numpy.int64)
-    if samples.size and not numpy.isin(samples, (0, 1)).all():
+    if not numpy.isin(samples, (0, 1)).all():
         raise BenchError("a bit is neither 0 nor 1")
-    filtered = numpy.convolve(samples, sinc3_kernel())[:samples.size]
-    count = samples.size // RATIO
-    return [round_word(filtered[RATIO * index + RATIO - 1 - LATENCY]) for index in range(count)]
+    if samples.size < mode.ratio:
+        return []
+    filtered = numpy.convolve(samples, sinc3_kernel(mode))[:samples.size]
+    count = samples.size // mode.ratio
+    return [round_word(filtered[mode.ratio * index + mode.ratio - 1 - LATENCY], mode) for index in range(count)]
 
 
 def split_segments(tokens):
-    """Bit lists between the 'reset' lines of a stimulus."""
-    segments = [[]]
+    """(bits, lfp level at each bit's edge) between the 'reset' lines of a stimulus. lfp keeps its
+    level through a reset."""
+    segments = [([], [])]
+    level = 0
     for token in tokens:
         if token == "reset":
-            segments.append([])
+            segments.append(([], []))
+        elif token in ("lfp_high", "lfp_low"):
+            level = int(token == "lfp_high")
         elif token in ("0", "1"):
-            segments[-1].append(int(token))
+            segments[-1][0].append(int(token))
+            segments[-1][1].append(level)
         else:
-            raise BenchError(f"stimulus token '{token}' is not 0, 1 or reset")
+            raise BenchError(f"stimulus token '{token}' is not 0, 1, reset, lfp_high or lfp_low")
     return segments
+
+
+# MODE CHANGES
+# The mode register leaves reset low and takes lfp at the third edge that samples it, and a change
+# there restarts the filter. The bit of that edge starts no stretch, since no whole word covers it.
+
+def mode_stretches(levels):
+    """(first bit, end, lfp, after a restart) for each stretch of one mode in a segment."""
+    def level(edge):
+        return levels[edge] if edge >= 0 else 0
+
+    stretches = []
+    start, mode, restarted = 0, 0, False
+    for edge in range(len(levels)):
+        if level(edge - SYNC_EDGES) != mode:
+            stretches.append((start, edge, bool(mode), restarted))
+            start, mode, restarted = edge + 1, level(edge - SYNC_EDGES), True
+    stretches.append((start, len(levels), bool(mode), restarted))
+    return stretches
+
+
+def expected_words(bits, levels):
+    """Valid words of one segment. Only whole words are valid after a restart, and every word of the
+    first stretch after a reset, which is always in the normal mode."""
+    if len(bits) != len(levels):
+        raise BenchError(f"{len(bits)} bits with {len(levels)} lfp levels")
+    words = []
+    for start, end, lfp, restarted in mode_stretches(levels):
+        stretch = reference_words(bits[start:end], LFP if lfp else NORMAL)
+        words += stretch[PARTIAL_WORDS:] if restarted else stretch
+    return words
 
 
 # STIMULI
@@ -95,6 +151,14 @@ def tokens_of(bits):
     return [str(bit) for bit in bits]
 
 
+def lfp_tokens(*parts):
+    """lfp high from the start, and bit lists and tokens in turn."""
+    tokens = ["lfp_high"]
+    for part in parts:
+        tokens += [part] if isinstance(part, str) else tokens_of(part)
+    return tokens
+
+
 def stimuli():
     """Each case as a list of tokens, with its tone if the droop is read from it."""
     tone_3dbfs = SPEC_FULL_SCALE * 10 ** (-3 / 20)
@@ -114,6 +178,49 @@ def stimuli():
     for frequency in (1000, 5000):
         bits = second_order_loop(tone(0.5, frequency, 12800, phase=0.4), SEED + frequency)
         cases[f"droop_{frequency // 1000}k"] = (tokens_of(bits), frequency)
+    return cases
+
+
+def lfp_stimuli():
+    """Cases of the LFP mode, and of changes between the modes, in the same form."""
+    tone_3dbfs = SPEC_FULL_SCALE * 10 ** (-3 / 20)
+    normal = second_order_loop(tone(tone_3dbfs, 1000, 16384), SEED)
+    slow = second_order_loop(tone(tone_3dbfs, 250, 32768), SEED + 250)
+    droop = second_order_loop(tone(0.5, 625, 52224, phase=0.4), SEED + 625)
+    cases = {
+        "lfp_all_ones": (lfp_tokens([1] * 4096), None),
+        "lfp_all_zeros": (lfp_tokens([0] * 4096), None),
+        "lfp_alternating": (lfp_tokens([1, 0] * 2048), None),
+        "lfp_step_quarter_to_three_quarters": (lfp_tokens([1, 0, 0, 0] * 1024 + [1, 1, 1, 0] * 1024), None),
+        "lfp_overload_and_recovery": (lfp_tokens(slow[:8192] + [1] * 1600 + slow[9792:16384]
+                                                 + [0] * 1600 + slow[17984:24576]), None),
+        "lfp_second_order_tone": (lfp_tokens(slow), None),
+        "lfp_reset_midway": (lfp_tokens(slow[:5000], "reset", slow[5000:13000]), None),
+        "lfp_droop_625": (lfp_tokens(droop), 625),
+    }
+
+    # NORMAL TO LFP
+    # Normal words end at edges 32 m + 31, and lfp moving before bit i restarts the filter at edge
+    # i + 2: before bit 640 just after a word, before bit 637 on the edge of a word, before 656 mid-word.
+    for name, bit in (("after_word", 640), ("on_word_edge", 637), ("mid_word", 656)):
+        cases[f"lfp_rise_{name}"] = (tokens_of(normal[:bit]) + ["lfp_high"] + tokens_of(normal[bit:8000]), None)
+
+    # LFP TO NORMAL
+    # With lfp high from the start the filter restarts at edge 2, so LFP words end at edges 256 m + 258
+    for name, bit in (("after_word", 2051), ("on_word_edge", 2048), ("mid_word", 2179)):
+        cases[f"lfp_fall_{name}"] = (lfp_tokens(slow[:bit], "lfp_low", slow[bit:6000]), None)
+
+    # PULSES, RESETS AND RETURNS
+    cases.update({
+        "lfp_pulse_high": (tokens_of(normal[:1000]) + ["lfp_high"] + tokens_of(normal[1000:1001]) + ["lfp_low"]
+                           + tokens_of(normal[1001:3000]), None),
+        "lfp_pulse_low": (lfp_tokens(slow[:3000], "lfp_low", slow[3000:3001], "lfp_high", slow[3001:8000]), None),
+        "lfp_rise_before_reset": (tokens_of(normal[:1000]) + ["lfp_high"] + tokens_of(normal[1000:1001])
+                                  + ["reset"] + tokens_of(normal[1001:5000]), None),
+        "lfp_fall_before_reset": (lfp_tokens(slow[:3000], "lfp_low", "reset", slow[3000:6000]), None),
+        "lfp_back_and_forth": (tokens_of(normal[:700]) + lfp_tokens(slow[:2500], "lfp_low", normal[700:1500],
+                                                                    "lfp_high", slow[2500:5000]), None),
+    })
     return cases
 
 
@@ -161,7 +268,7 @@ def parse_words(path):
             except ValueError:
                 raise BenchError(f"{where}: segment or index is not a number") from None
             valid, value = fields[3], fields[4]
-            if len(value) != 12 or any(char not in "01xzXZ" for char in value) or valid not in ("1", "x", "z", "X", "Z"):
+            if len(value) != 16 or any(char not in "01xzXZ" for char in value) or valid not in ("1", "x", "z", "X", "Z"):
                 raise BenchError(f"{where}: word line not understood: '{line}'")
             if segments and segment not in segments and segment != max(segments) + 1:
                 raise BenchError(f"{where}: segment {segment} out of order")
@@ -202,7 +309,7 @@ def count_failures(expected, received):
 
 # DROOP
 
-def tone_amplitude(words, frequency, rate=WORD_RATE_HZ):
+def tone_amplitude(words, frequency, rate=NORMAL.word_rate_hz):
     """Amplitude of a tone at a known frequency, from a least-squares fit with an offset."""
     values = numpy.asarray(words, dtype=float)
     if values.size < 8 or not numpy.isfinite(values).all():
@@ -215,23 +322,27 @@ def tone_amplitude(words, frequency, rate=WORD_RATE_HZ):
     return math.hypot(sine, cosine)
 
 
-def droop_db(words, bits, frequency, settle_words=4):
+def droop_db(words, bits, frequency, mode=NORMAL, settle_words=4):
     """Attenuation of a tone against DC, from the words and the bitstream that made them. The tone
     is read from the bitstream itself, because a loop's one-bit quantizer moves it by about 0.02 dB
-    at 5 kHz; a tone of amplitude A in the +-1 stream moves the word by 2048 A."""
+    at 5 kHz; a tone of amplitude A in the +-1 stream moves the word by A times mid-scale."""
     stream = 2 * numpy.asarray(bits, dtype=float) - 1
-    stream_amplitude = tone_amplitude(stream[RATIO * settle_words:], frequency, CLOCK_HZ)
-    word_amplitude = tone_amplitude(words[settle_words:], frequency)
+    stream_amplitude = tone_amplitude(stream[mode.ratio * settle_words:], frequency, CLOCK_HZ)
+    word_amplitude = tone_amplitude(words[settle_words:], frequency, mode.word_rate_hz)
     if stream_amplitude <= 0 or word_amplitude <= 0:
         raise BenchError(f"no tone at {frequency} Hz")
-    return -20 * math.log10(word_amplitude / (MID_SCALE * stream_amplitude))
+    return -20 * math.log10(word_amplitude / (mode.mid_scale * stream_amplitude))
 
 
-def sinc3_droop_db(frequency):
+def sinc3_droop_db(frequency, mode=NORMAL):
     """The filter's own attenuation at a frequency, for comparison."""
     ratio = frequency / CLOCK_HZ
-    gain = math.sin(math.pi * ratio * RATIO) / (RATIO * math.sin(math.pi * ratio))
+    gain = math.sin(math.pi * ratio * mode.ratio) / (mode.ratio * math.sin(math.pi * ratio))
     return -20 * math.log10(abs(gain) ** ORDER)
+
+
+def frequency_name(frequency):
+    return f"{frequency // 1000}k" if frequency % 1000 == 0 else str(frequency)
 
 
 # RUNNING
@@ -263,10 +374,14 @@ def main(arguments=None):
         image = os.path.join(options.folder, "decimator_tb.vvp")
         run([iverilog, "-g2012", "-o", image] + SOURCES, options.folder)
 
-        failures = unknown = words = 0
+        # Cases that move lfp count into the lfp figures, and the others into today's figures
+        totals = {False: [0, 0, 0], True: [0, 0, 0]}            # failures, unknown bits, words
         tone_records = {}
         cases = stimuli()
-        cases["modulator_model"] = (model_stimulus(options.folder), None)
+        model_tokens = model_stimulus(options.folder)
+        cases["modulator_model"] = (model_tokens, None)
+        cases.update(lfp_stimuli())
+        cases["lfp_modulator_model"] = (lfp_tokens(model_tokens), None)
         for name, (tokens, droop_tone) in cases.items():
             bits_path = os.path.join(options.folder, f"{name}.bits")
             out_path = os.path.join(options.folder, f"{name}.words")
@@ -276,30 +391,37 @@ def main(arguments=None):
                 os.remove(out_path)
             run([vvp, "-n", image, f"+bits={bits_path}", f"+out={out_path}"], options.folder)
 
-            expected = [reference_words(bits) for bits in split_segments(tokens)]
+            segments = split_segments(tokens)
+            expected = [expected_words(bits, levels) for bits, levels in segments]
             received, cycles, unknown_bits = parse_words(out_path)
             case_failures = count_failures(expected, received)
             case_words = sum(len(segment) for segment in expected)
             print(f"case {name}: {case_words} words, {cycles} cycles, {case_failures} failures, "
                   f"{unknown_bits} unknown output bits")
-            failures += case_failures
-            unknown += unknown_bits
-            words += case_words
+            total = totals[any(any(levels) for _, levels in segments)]
+            total[0] += case_failures
+            total[1] += unknown_bits
+            total[2] += case_words
             if droop_tone is not None:
-                tone_records[droop_tone] = (received.get(0, []), split_segments(tokens)[0])
+                bits, levels = segments[0]
+                start, _, lfp, _ = mode_stretches(levels)[-1]
+                tone_records[droop_tone] = (received.get(0, []), len(expected[0]), bits[start:], LFP if lfp else NORMAL)
 
-        print(f"words = {words}")
-        print(f"failures = {failures}")
-        print(f"unknown_outputs = {unknown}")
+        print(f"words = {totals[False][2]}")
+        print(f"failures = {totals[False][0]}")
+        print(f"unknown_outputs = {totals[False][1]}")
+        print(f"lfp_words = {totals[True][2]}")
+        print(f"lfp_failures = {totals[True][0]}")
+        print(f"lfp_unknown_outputs = {totals[True][1]}")
 
         # DROOP
         # Read after the counts, so that a bad word still leaves the rows their figures.
-        for frequency, (received_words, bits) in sorted(tone_records.items()):
-            if len(received_words) != len(bits) // RATIO or any(word is None for word in received_words):
+        for frequency, (received_words, due, bits, mode) in sorted(tone_records.items()):
+            if len(received_words) != due or any(word is None for word in received_words):
                 raise BenchError(f"{frequency} Hz: words missing or unknown, so no droop")
-            droop = droop_db(received_words, bits, frequency)
-            print(f"droop_{frequency // 1000}k_db = {droop:.4f}")
-            print(f"sinc3_{frequency // 1000}k_db = {sinc3_droop_db(frequency):.4f}")
+            name = frequency_name(frequency)
+            print(f"droop_{name}_db = {droop_db(received_words, bits, frequency, mode):.4f}")
+            print(f"sinc3_{name}_db = {sinc3_droop_db(frequency, mode):.4f}")
     except BenchError as error:
         print(f"decimator: {error}", file=sys.stderr)
         return 1

@@ -11,10 +11,11 @@ module decimator_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        bs = 1'b0;
-    logic [11:0] dout;
+    logic        lfp = 1'b0;
+    logic [15:0] dout;
     logic        valid;
 
-    sinc3_decimator dut (.clk(clk), .rst_n(rst_n), .bs(bs), .dout(dout), .valid(valid));
+    sinc3_decimator dut (.clk(clk), .rst_n(rst_n), .lfp(lfp), .bs(bs), .dout(dout), .valid(valid));
 
     always #(HALF_PERIOD) clk = ~clk;
 
@@ -31,7 +32,7 @@ module decimator_tb;
     always @(negedge clk) begin
         if (checking) begin
             cycles++;
-            for (int bit_index = 0; bit_index < 12; bit_index++)
+            for (int bit_index = 0; bit_index < 16; bit_index++)
                 if ($isunknown(dout[bit_index]))
                     unknown_bits++;
             if ($isunknown(valid))
@@ -87,9 +88,12 @@ module decimator_tb;
         // One bit a cycle, set just after the falling edge so that the next rising edge samples it.
         // A line "reset" pulls rst_n low again, and the words of the next segment count from zero.
         // The release of each reset lands after a falling edge, so its first bit is set below.
+        // Lines "lfp_high" and "lfp_low" move lfp with the next bit, and it keeps its level through a reset.
         while ($fscanf(bits_file, "%s", token) == 1) begin
             if (token == "reset") begin
                 hold_reset();
+            end else if (token == "lfp_high" || token == "lfp_low") begin
+                lfp = (token == "lfp_high");
             end else if (token == "0" || token == "1") begin
                 #(BS_DELAY) bs = (token == "1");
                 @(negedge clk);

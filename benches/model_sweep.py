@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -30,6 +31,23 @@ def clipped(values, swing1, swing2):
             or swing2 >= min(values["HIGH2"], -values["LOW2"]) - CLIP_MARGIN_V)
 
 
+def windows(values):
+    """The output range over which each integrator's equation was fitted, in V."""
+    found = []
+    for name in ("WINDOW1", "WINDOW2"):
+        window = values.get(name)
+        if not isinstance(window, (int, float)) or not math.isfinite(window) or window <= 0:
+            raise MeasurementError(f"the parameters give no usable {name} ({window})")
+        found.append(float(window))
+    return found
+
+
+def outside_window(values, swing1, swing2):
+    """Whether either output went beyond the range that its fit covers."""
+    window1, window2 = windows(values)
+    return swing1 > window1 or swing2 > window2
+
+
 def dc_point(image, folder, values, level):
     cycles = model.RATIO * (DC_WORDS + model.SETTLE_WORDS)
     _, words, swing1, swing2 = icarus.simulate(image, folder, f"dc_{level_name(level)}", cycles,
@@ -42,7 +60,8 @@ def dc_point(image, folder, values, level):
     reading = (mean - 2048) / 2048 * 1.25
     return {"level": level, "reading": reading, "error_pct": (reading - level) * 100,
             "lowest_word": min(kept), "highest_word": max(kept),
-            "swing1_v": swing1, "swing2_v": swing2, "clipped": clipped(values, swing1, swing2)}
+            "swing1_v": swing1, "swing2_v": swing2, "clipped": clipped(values, swing1, swing2),
+            "outside_window": outside_window(values, swing1, swing2)}
 
 
 def main(arguments=None):
@@ -53,7 +72,9 @@ def main(arguments=None):
         if not options.folder:
             raise MeasurementError("no run folder: SIGNOFF_DIR is not set")
         values, image = icarus.prepare(options.folder)
+        window1, window2 = windows(values)
         results = {"corner": os.environ.get("SIGNOFF_CORNER"), "record_words": model.RECORD_WORDS,
+                   "window1_v": window1, "window2_v": window2,
                    "tones": [], "dc": [], "phases": [], "short_phases": []}
 
         # TONES
@@ -63,7 +84,8 @@ def main(arguments=None):
                                                         name=f"tone_{level_name(level)}")
             results["tones"].append({"level_dbfs": level, "sndr_db": figures["sndr_db"], "hd3_db": figures["hd3_db"],
                                      "swing1_v": swing1, "swing2_v": swing2,
-                                     "clipped": clipped(values, swing1, swing2)})
+                                     "clipped": clipped(values, swing1, swing2),
+                                     "outside_window": outside_window(values, swing1, swing2)})
             print(f"sndr_{level_name(level)}_db = {figures['sndr_db']:.2f}")
 
         # DC LEVELS

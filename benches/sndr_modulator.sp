@@ -15,11 +15,14 @@ modulator SNDR with a -3 dBFS tone over 4,096 cycles
 * settle within each half period, so their transferred charge does not depend on the step path.
 .param amplitude=0.2832
 .param frequency=1093.75
+.param phase_deg=0
 .param period=1.5625u
 .param settle_cycles=8
 .param cycles=4098
 .param vcm=0.72
-.csparam tstop={(settle_cycles+cycles+0.75)*period}
+* The run ends a quarter period after the last rising edge, so the last 4,096 edges that the post
+* takes are the last 4,096 of the model's run of `cycles` cycles from the release.
+.csparam tstop={(settle_cycles+cycles+0.25)*period}
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
@@ -47,9 +50,11 @@ VBRK brk 0 pwl(0 0 0.5n 1 1.0n 0 1.5n 1 2.0n 0 3.0n 1 4.0n 0 6.0n 1 {period/2} 0
 RBRK brk 0 1meg
 
 * INPUT
-* 7 periods in 4,096 cycles, through 10 kohm and 4 pF a side as in the density bench
-VINP inp0 0 sin({vcm} {amplitude/2} {frequency})
-VINN inn0 0 sin({vcm} {-amplitude/2} {frequency})
+* 7 periods in 4,096 cycles, through 10 kohm and 4 pF a side as in the density bench.
+* The phase is in degrees at time zero, so the difference at a rising CLK edge t is
+* amplitude sin(2 pi frequency t + phase), as the model takes it.
+VINP inp0 0 sin({vcm} {amplitude/2} {frequency} 0 0 {phase_deg})
+VINN inn0 0 sin({vcm} {-amplitude/2} {frequency} 0 0 {phase_deg})
 RINP inp0 inp 10k
 RINN inn0 inn 10k
 CINP inp 0 4p

@@ -12,6 +12,7 @@ from bitstream import MeasurementError  # noqa: E402
 
 REFERENCE_V = 0.5    # modulator reference, differential
 BAND_HZ = 5e3
+HARMONICS = 5        # harmonics left out of the noise for a signal-to-noise ratio
 MID_SCALE = 2048
 WORD_MAX = 4095
 
@@ -60,18 +61,22 @@ def spectrum_figures(bits, frequency, sample_rate, band=BAND_HZ):
     return _figures(signal, frequency, sample_rate, band)
 
 
-def word_figures(words, frequency, word_rate, band=BAND_HZ):
-    """SNDR, harmonics in dBc and tone amplitude of 12-bit offset-binary words, in units of the reference.
+def word_figures(words, frequency, word_rate, band=BAND_HZ, bits=12):
+    """SNDR, harmonics in dBc and tone amplitude of offset-binary words, in units of the reference.
 
-    Code 2048 is mid-scale and 2048 codes are one reference, so a density of one stands at 4096.
+    For 12-bit words code 2048 is mid-scale and 2048 codes are one reference, so a density of one
+    stands at 4096; 16-bit words scale the same way from 32768.
     """
+    if bits not in (12, 16):
+        raise MeasurementError(f"words of {bits} bits")
+    mid_scale, word_max = 1 << (bits - 1), (1 << bits) - 1
     count = len(words)
     if count < 64:
         raise MeasurementError(f"{count} words are too few for a spectrum")
-    if any(isinstance(word, bool) or not isinstance(word, (int, numpy.integer)) or not 0 <= word <= WORD_MAX
+    if any(isinstance(word, bool) or not isinstance(word, (int, numpy.integer)) or not 0 <= word <= word_max
            for word in words):
-        raise MeasurementError("the record holds values that are not 12-bit words")
-    signal = (numpy.asarray(words, dtype=float) - MID_SCALE) / MID_SCALE
+        raise MeasurementError(f"the record holds values that are not {bits}-bit words")
+    signal = (numpy.asarray(words, dtype=float) - mid_scale) / mid_scale
     return _figures(signal, frequency, word_rate, band)
 
 
@@ -91,13 +96,18 @@ def _figures(signal, frequency, sample_rate, band):
     if noise_power <= 0:
         raise MeasurementError("no noise in the band, the record cannot be real")
     harmonics = {}
-    for order in (2, 3):
+    harmonic_bins = set()
+    for order in range(2, HARMONICS + 1):
         centre = order * tone
         if centre + 1 > top:
             harmonics[order] = None
             continue
+        harmonic_bins.update(range(centre - 1, centre + 2))
         harmonic_power = float(sum(power[index] for index in range(centre - 1, centre + 2)))
         harmonics[order] = 10 * math.log10(max(harmonic_power, 1e-30) / tone_power)
+    # Noise alone, without the harmonics, for a signal-to-noise ratio
+    quiet_power = float(sum(power[index] for index in range(2, top + 1)
+                            if index not in tone_bins and index not in harmonic_bins))
     # Hann coherent gain is one half, so a full-scale sine of amplitude A gives a peak of A N / 4
     amplitude = 4 * abs(numpy.fft.rfft(signal * window)[tone]) / count
     return {
@@ -105,6 +115,7 @@ def _figures(signal, frequency, sample_rate, band):
         "hd2_db": harmonics[2],
         "hd3_db": harmonics[3],
         "fundamental_ref": amplitude,
+        "noise_to_tone": quiet_power / tone_power,
     }
 
 

@@ -7,8 +7,10 @@ short difference-equation models of the loop, and the plan was fixed from its
 findings. The second review read the fixed plan and found three more cases. A
 third review read the remaining plan and the first landing, with a model of the
 loop, short front-end runs and 4,096-cycle transistor records, and its findings
-follow the first two. A fourth review read and ran the landing f249d79, and
-its findings come last. The table keeps each failing case, how serious it was,
+follow the first two. A fourth review read and ran the landing f249d79. A
+fifth review read and ran the landings of the decimator, the model and the
+datasheet, and a sixth read the plan beyond the specification; their findings
+come last. The table keeps each failing case, how serious it was,
 what was done, and the row or run that now covers it.
 
 .. list-table::
@@ -215,3 +217,85 @@ what was done, and the row or run that now covers it.
      - None yet; the charge that the reset release leaves on the input nodes
        is to be found after the whole specification is built
      - ``chain_offset``, a row of the project's own
+   * - The agreement row cannot fail on what the sndr row depends on: at a DC
+       input the loop forces the ones-count to the input over the DAC step, so
+       integrator 1's lower limit at -0.29 V, half of integrator 2's gain or a
+       50 mV threshold all leave the counts within one while the SNDR falls
+       by up to 22 dB
+     - serious
+     - A bench that holds the model to the transistors on a tone that its fit
+       never saw: the model's one-step update from each recorded state against
+       the next recorded state, and the threshold's decisions on the recorded
+       integrator 2
+     - ``fidelity_inband`` and ``fidelity_misfits`` on ``model_fidelity`` at
+       every corner, and the planted slip ``integrator2_starved``
+   * - The fit left out the cycles that show compression and extended a
+       straight line to the rails; the parameter run took integrator 2 only to
+       0.42 V where a 0 dBFS tone takes it to 1.05 to 1.19 V
+     - serious
+     - The parameter run adds DC at 1.05 of full scale each way, the fit
+       carries each integrator's output compression (C3, C5), its input's
+       cubic term and the input gain's change when a decision repeats, and it
+       holds over a window that it prints; the overload's slewing first cycles
+       give the limits only
+     - ``window1_v`` and ``window2_v`` of the model benches, ``outside_window``
+       of ``model_fidelity``, and the windows beside each swing in
+       ``doc/model_sweep.md``
+   * - A fit 75 times poorer than the kT/C step was accepted in silence
+     - serious
+     - Each integrator's fit must hold to the kT/C noise at its input, or the
+       bench fails
+     - ``tests/test_model.py`` (a noisy run fails); ``fit1_uv`` and
+       ``fit2_uv`` printed at every corner
+   * - The comparator threshold could not be wrong: the middle of the widest
+       gap was taken whatever the misfits, and they were only printed
+     - serious
+     - Misfits are bounded in the parameter run and in the held-out run. The
+       middle of a gap proved wrong on the held-out tone (3.08 mV at tt, seven
+       misfits in 1,024), so of the thresholds with the fewest misfits the one
+       nearest zero is taken
+     - ``fit_misfits`` on ``model`` and ``fidelity_misfits`` on
+       ``model_fidelity``, at every corner
+   * - The model read about 3 dB above the transistors at ff_hot on a tone
+       that the project does not use, and one record a corner cannot tell a
+       missing effect from the record's spread
+     - serious
+     - ``make sndr`` records the modulator at tt, ss_cold and ff_hot at two
+       tone phases each, with the model on each same record
+     - The side-by-side table in the datasheet, with the mean difference at
+       each corner
+   * - fe_hd3's out_of_reach entries were sentences, which signoff reads as
+       missing record files, so the row read "error" without its figure
+     - serious
+     - One record file an attempt under ``doc/records/``, named in
+       out_of_reach
+     - ``signoff run`` prints ``fe_hd3`` as unmet with its best figure
+   * - No figure gave the channel's own signal-to-noise ratio
+     - minor
+     - The datasheet gives it at full scale and at -3 dBFS at each corner,
+       from the extracted front end's noise and the model's SNDR
+     - ``tools/channel_snr.py`` from the values of the named run
+   * - A fidelity bound on the residual's broadband rms is the wrong kind of
+       bound: a residual at the kT/C step can be a -58 dBc harmonic
+     - serious
+     - The residual is referred to the input, weighted by the decimator's
+       sinc3 and held below the model's own kT/C noise in the 5 kHz band;
+       the broadband rms is printed beside it; the held-out run is 1,024
+       cycles
+     - ``fidelity_inband``
+   * - An 80 dB SNDR row for the LFP words is either unmeetable or blind,
+       since the transistors' third harmonic lands in that band and integrator
+       1's OTA noise is of the same order as kT/C there
+     - serious
+     - The row is on noise: the LFP words' own noise with a .noise estimate of
+       integrator 1's OTA from 0.5 to 625 Hz; the third harmonic is printed
+       beside it
+     - ``snr_lfp`` on ``model`` at every corner, ``hd3_lfp_db`` printed
+   * - Power-down with RSTN low would draw current through the
+       pseudo-resistors' gate followers; the wake and recovery rows would spend
+       their budget on the reset release's offset; clocked runs of wake and
+       recovery would break the CPU budget
+     - serious
+     - Taken up with power-down, wake-up and artifact recovery, which are not
+       built yet
+     - None yet

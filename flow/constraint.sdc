@@ -16,12 +16,21 @@ set_input_delay -clock clk -max [expr {$period / 2 + 100}] [get_ports bs]
 # RESET
 # RSTN is a pin of the channel with no relation to CLK, so its release is bounded to 10 ns at the
 # registers instead of timed against an edge, and has no removal check. At the first edge after a
-# release only bit 0 of the phase counter and of the first integrator can leave its reset value, so a
-# release inside a recovery window shifts the word phase by one cycle or drops the first bit, and
-# every other register still starts from zero. The first three words after a release are discarded
+# release only bit 0 of the phase counter and of the first integrator and the first flop of the LFP
+# synchroniser can leave their reset values, so a release inside a recovery window shifts the word
+# phase or a restart by one cycle or drops the first bit, and every other register still starts from
+# zero. The first three words after a release are discarded
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# LFP MODE
+# LFP is a static host pin with no relation to CLK and goes only to the first flop of a two-flop
+# synchroniser, so, as for RSTN, its wire is bounded to 10 ns instead of timed against an edge, and
+# it has no hold check. A false path would leave that flop's input unconstrained
+set_input_delay -clock clk 0 [get_ports lfp]
+set_max_delay 10 -ignore_clock_latency -from [get_ports lfp]
+set_false_path -hold -from [get_ports lfp]
 
 # WORD OUTPUTS
 # The reader takes DOUT and VALID at the next rising CLK edge with 10 ns for its wiring and setup

@@ -13,7 +13,8 @@ module model_tb;
     logic rst_n = 1'b0;
     logic noise_on;
     logic bs;
-    logic [11:0] dout;
+    logic lfp;
+    logic [15:0] dout;
     logic valid;
     real vin = 0.0;
 
@@ -22,15 +23,17 @@ module model_tb;
     reg [1023:0] bits_name, words_name;
 
     modulator_model #(
-        .LEAK1(LEAK1), .GAIN1(GAIN1), .DAC1_ONE(DAC1_ONE), .DAC1_ZERO(DAC1_ZERO), .SETTLE1(SETTLE1),
+        .LEAK1(LEAK1), .GAIN1(GAIN1), .REPEAT1(REPEAT1), .CUBIC1(CUBIC1), .DAC1_ONE(DAC1_ONE),
+        .DAC1_ZERO(DAC1_ZERO), .SETTLE1(SETTLE1), .COMPRESS1_3(COMPRESS1_3), .COMPRESS1_5(COMPRESS1_5),
         .HIGH1(HIGH1), .LOW1(LOW1),
-        .LEAK2(LEAK2), .GAIN2(GAIN2), .DAC2_ONE(DAC2_ONE), .DAC2_ZERO(DAC2_ZERO), .SETTLE2(SETTLE2),
+        .LEAK2(LEAK2), .GAIN2(GAIN2), .REPEAT2(REPEAT2), .CUBIC2(CUBIC2), .DAC2_ONE(DAC2_ONE),
+        .DAC2_ZERO(DAC2_ZERO), .SETTLE2(SETTLE2), .COMPRESS2_3(COMPRESS2_3), .COMPRESS2_5(COMPRESS2_5),
         .HIGH2(HIGH2), .LOW2(LOW2),
         .THRESHOLD(THRESHOLD), .RESET1(RESET1), .RESET2(RESET2), .FIRST_BIT(FIRST_BIT),
         .NOISE1(NOISE1), .NOISE2(NOISE2)
     ) modulator (.clk(clk), .rst_n(rst_n), .vin(vin), .noise_on(noise_on), .bs(bs));
 
-    sinc3_decimator decimator (.clk(clk), .rst_n(rst_n), .bs(bs), .dout(dout), .valid(valid));
+    sinc3_decimator decimator (.clk(clk), .rst_n(rst_n), .lfp(lfp), .bs(bs), .dout(dout), .valid(valid));
 
     // STIMULUS
     initial begin
@@ -42,6 +45,7 @@ module model_tb;
         if (!$value$plusargs("frequency=%f", frequency)) frequency = 0.0;
         if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
         noise_on = $test$plusargs("noise");
+        lfp = $test$plusargs("lfp");
         bits_file = $fopen(bits_name, "w");
         words_file = $fopen(words_name, "w");
         if (bits_file == 0 || words_file == 0) $fatal(1, "cannot open the output files");

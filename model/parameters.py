@@ -9,50 +9,88 @@ import transistor
 from transistor import MeasurementError
 
 BOLTZMANN = 1.380649e-23
-EXTRACTION_CYCLES = 192
+EXTRACTION_CYCLES = 257             # 256 decisions after the first, for misfits per 256
 EXTRACTION_AMPLITUDE_V = 0.2832     # -3 dBFS, differential
-EXTRACTION_PERIOD_CYCLES = 48       # 13.3 kHz, three periods
+EXTRACTION_PERIOD_CYCLES = 48       # 13.3 kHz
 START_CYCLES = 16                   # at the input of the run that the model is to follow
-OVERLOAD_CYCLES = 48                # then twice full scale, each way, to find where the outputs clip
+TONE_END = 112                      # two periods after the start
+# DC at 1.05 of full scale drives integrator 2 beyond a 0 dBFS tone's peak, into its compression,
+# and twice full scale each way then drives both outputs into their limits
+DC_V = 0.42
+DC_CYCLES = 48
 OVERLOAD_V = 0.8
-FIT_GOAL_V = 80e-6                  # residual of a fit within the linear range
-FIT_RESIDUAL_LIMIT_V = 5e-3         # a fit this poor, 2 % of a DAC step, means the equations do not hold
+OVERLOAD_CYCLES = 48
+# The overload's first cycles step integrator 2 by more than a full-scale signal ever does, and it
+# slews there, so the overload sets only the limits and stays out of the fit
+FITTED_ROWS = (TONE_END + 2 * DC_CYCLES + 1,) * 2
+THRESHOLD_STEP_V = 10e-6           # a threshold at a gap's edge stands this far inside it
 LINEAR_QUANTILES = numpy.linspace(1.0, 0.3, 36)    # output ranges tried for the fit, widest first
-NAMES = ["LEAK1", "GAIN1", "DAC1_ONE", "DAC1_ZERO", "SETTLE1", "HIGH1", "LOW1",
-         "LEAK2", "GAIN2", "DAC2_ONE", "DAC2_ZERO", "SETTLE2", "HIGH2", "LOW2",
+COEFFICIENTS = ["LEAK", "GAIN", "REPEAT", "CUBIC", "DAC{}_ONE", "DAC{}_ZERO", "SETTLE", "COMPRESS{}_3", "COMPRESS{}_5"]
+NAMES = ["LEAK1", "GAIN1", "REPEAT1", "CUBIC1", "DAC1_ONE", "DAC1_ZERO", "SETTLE1", "COMPRESS1_3", "COMPRESS1_5",
+         "HIGH1", "LOW1",
+         "LEAK2", "GAIN2", "REPEAT2", "CUBIC2", "DAC2_ONE", "DAC2_ZERO", "SETTLE2", "COMPRESS2_3", "COMPRESS2_5",
+         "HIGH2", "LOW2",
          "THRESHOLD", "RESET1", "RESET2", "FIRST_BIT", "NOISE1", "NOISE2"]
 
 
 # EXTRACTION RUN
 
 def extraction_input(start=None, cycles=EXTRACTION_CYCLES):
-    """A -3 dBFS sine through the integrators' range, then an overload that drives them into their limits.
+    """A -3 dBFS sine through the integrators' range, DC beyond full scale each way, then an overload.
 
     With a start level, the run begins at that DC input, so that its reset release is the one that a
     run at that input sees.
     """
-    tone = cycles - OVERLOAD_CYCLES
-    turn = cycles - OVERLOAD_CYCLES // 2
+    if cycles != EXTRACTION_CYCLES:
+        raise MeasurementError(f"the parameter run is {EXTRACTION_CYCLES} cycles, not {cycles}")
     values = []
     for index in range(cycles + 1):
         if start is not None and index < START_CYCLES:
             values.append(start)
-        elif index < tone:
+        elif index < TONE_END:
             values.append(EXTRACTION_AMPLITUDE_V * math.sin(2 * math.pi * index / EXTRACTION_PERIOD_CYCLES))
+        elif index < TONE_END + DC_CYCLES:
+            values.append(DC_V)
+        elif index < TONE_END + 2 * DC_CYCLES:
+            values.append(-DC_V)
+        elif index < cycles - OVERLOAD_CYCLES // 2:
+            values.append(OVERLOAD_V)
         else:
-            values.append(OVERLOAD_V if index < turn else -OVERLOAD_V)
+            values.append(-OVERLOAD_V)
     return values
 
 
 # FIT
-# Cycle k's states are read at the end of its P1 and its decision is made in that P1, so
-#   y1[k+1] = LEAK1 y1[k] + GAIN1 u[k] + DAC1(d[k]) + SETTLE1 (2 d[k-1] - 1)
-#   y2[k+1] = LEAK2 y2[k] + GAIN2 y1[k] + DAC2(d[k]) + SETTLE2 (2 d[k-1] - 1)
-# with one constant for each decision, so that each DAC polarity and the offsets come out apart.
+# Cycle k's states are read at the end of its P1 and its decision d is made in that P1. With s the
+# sign of a decision, x the integrator's input and q(y) = y + C3 y^3 + C5 y^5 its charge,
+#   q(y[k+1]) = LEAK y[k] + C3 y[k]^3 + C5 y[k]^5 + (GAIN + REPEAT s[k] s[k-1]) x[k] + CUBIC x[k]^3
+#               + DAC(d[k]) + SETTLE s[k-1]
+# which is linear in the coefficients once the compression terms of y[k+1] move to the right-hand side.
+# One constant for each decision keeps each DAC polarity and the offsets apart.
 
-def linear_fit(design, target, magnitude):
-    """Fit on the cycles whose outputs stay below a level: the widest level at which the equations hold
-    to FIT_GOAL_V, or failing that the level that fits best, if within FIT_RESIDUAL_LIMIT_V.
+def design_rows(rows, which):
+    """Design matrix, target and largest magnitude of each cycle for integrator 1 or 2."""
+    design, target, magnitude = [], [], []
+    for index in range(1, len(rows) - 1):
+        now, after, before = rows[index], rows[index + 1], rows[index - 1]
+        one = float(now["bit"])
+        sign = 2.0 * one - 1.0
+        earlier = 2.0 * before["bit"] - 1.0
+        state, following = (now["y1"], after["y1"]) if which == 1 else (now["y2"], after["y2"])
+        source = now["input"] if which == 1 else now["y1"]
+        design.append([state, source, source * sign * earlier, source ** 3, one, 1.0 - one, earlier,
+                       state ** 3 - following ** 3, state ** 5 - following ** 5])
+        target.append(following)
+        if which == 1:
+            magnitude.append(max(abs(state), abs(following)))
+        else:
+            magnitude.append(max(abs(now["y1"]), abs(state), abs(following)))
+    return numpy.array(design), numpy.array(target), numpy.array(magnitude)
+
+
+def linear_fit(design, target, magnitude, goal):
+    """Fit on the cycles whose outputs stay below a level, at the widest level at which the residual,
+    divided by the fitted input gain, is within goal (the kT/C noise at the integrator's input).
 
     Returns the coefficients, the rms residual and the mask of the cycles used.
     """
@@ -63,49 +101,52 @@ def linear_fit(design, target, magnitude):
             break
         coefficients, *_ = numpy.linalg.lstsq(design[kept], target[kept], rcond=None)
         residual = float(numpy.sqrt(numpy.mean((target[kept] - design[kept] @ coefficients) ** 2)))
-        if residual < FIT_GOAL_V:
+        referred = residual / abs(coefficients[1]) if coefficients[1] != 0 else math.inf
+        if referred <= goal:
             return coefficients, residual, kept
-        if best is None or residual < best[1]:
-            best = (coefficients, residual, kept)
-    if best is None or not best[1] < FIT_RESIDUAL_LIMIT_V:
-        found = "no fit" if best is None else f"{best[1] * 1e3:.3f} mV rms at best"
-        raise MeasurementError(f"the difference equations do not hold: {found}")
-    return best
+        if best is None or referred < best:
+            best = referred
+    found = "no fit" if best is None else f"{best * 1e6:.1f} uV at best"
+    raise MeasurementError(f"the difference equations do not hold to the kT/C noise of {goal * 1e6:.1f} uV at the "
+                           f"integrator's input: {found}")
 
 
-def fit_integrators(rows):
-    """Coefficients of both integrators, fitted on the cycles that they follow linearly.
+def monotonic(cube, fifth, limit):
+    """Whether q(y) = y + cube y^3 + fifth y^5 rises over |y| <= limit, so that each charge has one output."""
+    grid = numpy.linspace(0.0, limit, 401)
+    return bool(numpy.all(1.0 + 3.0 * cube * grid ** 2 + 5.0 * fifth * grid ** 4 > 0.0))
 
-    Cycles left out of the fit are those in which an output went beyond its linear range, and
-    where an output went beyond that range on one side, its limit there is the extreme that it
-    reached in the run. A side that never left the range is held within the supply only.
+
+def fit_integrators(rows, ktc_input, fitted=(None, None)):
+    """Coefficients of both integrators, fitted over the widest output range over which each holds to
+    the kT/C noise at its input (ktc_input, a pair in V rms).
+
+    Each integrator is fitted on the first rows of the run that fitted gives it (all where None), and
+    the whole run serves for the limits. Cycles left out of the fit are those in which an output went
+    beyond that range (the window), and where an output went beyond it on one side, its limit there is
+    the extreme that it reached in the run. A side that never left the range is held within the
+    supply only.
     """
-    if len(rows) < 16:
-        raise MeasurementError(f"{len(rows)} cycles are too few for a fit")
+    counts = [len(rows) if count is None else count for count in fitted]
+    if any(count < 48 or count > len(rows) for count in counts):
+        raise MeasurementError(f"{counts} of {len(rows)} cycles cannot be fitted")
     vdd = transistor.bitstream.environment_float("SIGNOFF_VDD")
-    first, second, target1, target2, magnitude1, magnitude2 = [], [], [], [], [], []
-    for index in range(1, len(rows) - 1):
-        now, after, before = rows[index], rows[index + 1], rows[index - 1]
-        one = float(now["bit"])
-        previous = 2.0 * before["bit"] - 1.0
-        first.append([now["y1"], now["input"], one, 1.0 - one, previous])
-        second.append([now["y2"], now["y1"], one, 1.0 - one, previous])
-        target1.append(after["y1"])
-        target2.append(after["y2"])
-        magnitude1.append(max(abs(now["y1"]), abs(after["y1"])))
-        magnitude2.append(max(abs(now["y1"]), abs(now["y2"]), abs(after["y2"])))
     result = {}
-    for prefix, design, target, magnitude in (("1", first, target1, magnitude1), ("2", second, target2, magnitude2)):
-        coefficients, residual, kept = linear_fit(numpy.array(design), numpy.array(target), numpy.array(magnitude))
-        leak, gain, one, zero, settle = (float(value) for value in coefficients)
-        outputs = [row[f"y{prefix}"] for row in rows]
-        clipped = int(len(kept) - kept.sum())
-        level = float(numpy.array(magnitude)[kept].max())
-        result.update({f"LEAK{prefix}": leak, f"GAIN{prefix}": gain, f"DAC{prefix}_ONE": one,
-                       f"DAC{prefix}_ZERO": zero, f"SETTLE{prefix}": settle, f"RESIDUAL{prefix}": residual,
-                       f"CLIPPED{prefix}": clipped,
-                       f"HIGH{prefix}": max(outputs) if max(outputs) > level else 2 * vdd,
-                       f"LOW{prefix}": min(outputs) if min(outputs) < -level else -2 * vdd})
+    for which in (1, 2):
+        design, target, magnitude = design_rows(rows[:counts[which - 1]], which)
+        coefficients, residual, kept = linear_fit(design, target, magnitude, ktc_input[which - 1])
+        for name, value in zip(COEFFICIENTS, coefficients):
+            key = name.format(which) if "{}" in name else f"{name}{which}"
+            result[key] = float(value)
+        outputs = [row[f"y{which}"] for row in rows]
+        window = float(magnitude[kept].max())
+        high = max(outputs) if max(outputs) > window else 2 * vdd
+        low = min(outputs) if min(outputs) < -window else -2 * vdd
+        # A differential output cannot pass the supply, whatever limit an unclipped side was given
+        if not monotonic(result[f"COMPRESS{which}_3"], result[f"COMPRESS{which}_5"], min(max(high, -low), vdd)):
+            raise MeasurementError(f"integrator {which}'s fitted compression turns over inside its limits")
+        result.update({f"RESIDUAL{which}": residual, f"CLIPPED{which}": int(len(kept) - kept.sum()),
+                       f"WINDOW{which}": window, f"HIGH{which}": high, f"LOW{which}": low})
     return result
 
 
@@ -113,24 +154,35 @@ def threshold(rows):
     """Comparator offset at integrator 2's output, and the decisions that it leaves unexplained.
 
     The comparator also sees how far integrator 2 is still settling, so a few decisions within
-    about 2 mV of zero can fall on the other side. The threshold is the middle of the widest gap
-    between outputs that gives the fewest such misfits.
+    about 1 mV of zero can fall on the other side. A short run holds few decisions near zero and
+    leaves gaps of several millivolts there, whose middle can lie far from the trip point, so of the
+    thresholds that leave the fewest misfits, the one nearest zero is taken: the latch is drawn
+    symmetric.
     """
     pairs = sorted((row["y2"], row["bit"]) for row in rows[1:])
     if not pairs or len({bit for _, bit in pairs}) < 2:
         raise MeasurementError("the run has decisions of one polarity only")
-    best = None
     # Misfits with the threshold below every output: every zero is one
     misfits = sum(1 for _, bit in pairs if bit == 0)
+    gaps = []
     for index in range(len(pairs) - 1):
         misfits += 1 if pairs[index][1] == 1 else -1
         low, high = pairs[index][0], pairs[index + 1][0]
-        candidate = (misfits, -(high - low), (low + high) / 2)
-        if high > low and (best is None or candidate < best):
-            best = candidate
-    if best is None:
+        if high > low:
+            gaps.append((misfits, low, high))
+    if not gaps:
         raise MeasurementError("integrator 2's outputs are all equal")
-    return best[2], best[0]
+    fewest = min(gap[0] for gap in gaps)
+    best = None
+    for count, low, high in gaps:
+        if count != fewest:
+            continue
+        # Inside the open gap, so that no output sits on the threshold itself
+        inside = min((high - low) / 2, THRESHOLD_STEP_V)
+        candidate = min(max(0.0, low + inside), high - inside)
+        if best is None or abs(candidate) < abs(best):
+            best = candidate
+    return best, fewest
 
 
 # SAMPLING CAPACITORS
@@ -218,22 +270,25 @@ def extract(folder, start=None):
     release, so that decision depends on the input and is taken from a run that starts at it.
     """
     os.makedirs(folder, exist_ok=True)
-    states = transistor.run(folder, "extraction", extraction_input(start), EXTRACTION_CYCLES)
-    rows = transistor.read_states(states, EXTRACTION_CYCLES)
-    values = fit_integrators(rows)
-    values["THRESHOLD"], values["MISFITS"] = threshold(rows)
-    values["RESET1"], values["RESET2"], values["FIRST_BIT"] = rows[0]["y1"], rows[0]["y2"], rows[0]["bit"]
-
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         line = sampling_capacitor_line(handle.read())
     with open(transistor.MODULATOR) as handle:
         instances = integrator_values(handle.read())
     kelvin = transistor.bitstream.environment_float("SIGNOFF_TEMP") + 273.15
-    for prefix, instance in (("1", "XINT1"), ("2", "XINT2")):
-        capacitance = simulate_capacitor(folder, instance.lower(), line, instances[instance]["cs"])
+    capacitances = [simulate_capacitor(folder, instance.lower(), line, instances[instance]["cs"])
+                    for instance in ("XINT1", "XINT2")]
+    ktc_input = [ktc_noise(capacitance, 1.0, kelvin) for capacitance in capacitances]
+
+    states = transistor.run(folder, "extraction", extraction_input(start), EXTRACTION_CYCLES)
+    rows = transistor.read_states(states, EXTRACTION_CYCLES)
+    values = fit_integrators(rows, ktc_input, FITTED_ROWS)
+    values["THRESHOLD"], values["MISFITS"] = threshold(rows)
+    values["DECISIONS"] = len(rows) - 1
+    values["RESET1"], values["RESET2"], values["FIRST_BIT"] = rows[0]["y1"], rows[0]["y2"], rows[0]["bit"]
+    for prefix, capacitance, noise in zip("12", capacitances, ktc_input):
         values[f"CS{prefix}"] = capacitance
         # Integrator 1 sees its input through GAIN1, integrator 2 sees integrator 1 through GAIN2
-        values[f"NOISE{prefix}"] = ktc_noise(capacitance, abs(values[f"GAIN{prefix}"]), kelvin)
+        values[f"NOISE{prefix}"] = noise * abs(values[f"GAIN{prefix}"])
     return values
 
 
@@ -254,16 +309,26 @@ def print_figures(values):
     """The parameters as figures, the offsets referred to the input in mV."""
     offset = (values["DAC1_ONE"] + values["DAC1_ZERO"]) / 2
     print(f"gain1 = {values['GAIN1']:.6f}")
+    print(f"repeat1 = {values['REPEAT1']:.4e}")
+    print(f"cubic1 = {values['CUBIC1']:.4e}")
     print(f"dac1_one_v = {values['DAC1_ONE']:.6f}")
     print(f"dac1_zero_v = {values['DAC1_ZERO']:.6f}")
     print(f"offset_mv = {-offset / values['GAIN1'] * 1e3:.4f}")
     print(f"leak1 = {values['LEAK1']:.6f}")
     print(f"settle1_mv = {values['SETTLE1'] * 1e3:.4f}")
+    print(f"compress1_3 = {values['COMPRESS1_3']:.4e}")
+    print(f"compress1_5 = {values['COMPRESS1_5']:.4e}")
     print(f"gain2 = {values['GAIN2']:.6f}")
+    print(f"repeat2 = {values['REPEAT2']:.4e}")
+    print(f"cubic2 = {values['CUBIC2']:.4e}")
     print(f"dac2_one_v = {values['DAC2_ONE']:.6f}")
     print(f"dac2_zero_v = {values['DAC2_ZERO']:.6f}")
     print(f"leak2 = {values['LEAK2']:.6f}")
     print(f"settle2_mv = {values['SETTLE2'] * 1e3:.4f}")
+    print(f"compress2_3 = {values['COMPRESS2_3']:.4e}")
+    print(f"compress2_5 = {values['COMPRESS2_5']:.4e}")
+    print(f"window1_v = {values['WINDOW1']:.4f}")
+    print(f"window2_v = {values['WINDOW2']:.4f}")
     print(f"high1_v = {values['HIGH1']:.4f}")
     print(f"low1_v = {values['LOW1']:.4f}")
     print(f"high2_v = {values['HIGH2']:.4f}")
@@ -272,8 +337,10 @@ def print_figures(values):
     print(f"clipped2 = {values['CLIPPED2']}")
     print(f"threshold_mv = {values['THRESHOLD'] * 1e3:.4f}")
     print(f"comparator_misfits = {values['MISFITS']}")
+    print(f"comparator_misfits_per_256 = {values['MISFITS'] * 256 / values['DECISIONS']:.3f}")
     print(f"fit1_uv = {values['RESIDUAL1'] * 1e6:.2f}")
     print(f"fit2_uv = {values['RESIDUAL2'] * 1e6:.2f}")
     print(f"cs1_ff = {values['CS1'] * 1e15:.3f}")
     print(f"cs2_ff = {values['CS2'] * 1e15:.3f}")
     print(f"ktc1_uv = {values['NOISE1'] * 1e6:.2f}")
+    print(f"ktc2_uv = {values['NOISE2'] * 1e6:.2f}")

@@ -102,6 +102,8 @@ def test_check_setup_findings_are_found():
     log = "[INFO RCX-0443] 837 nets finished\nWarning: There are 13 output ports missing set_output_delay.\n  dout[0]\n"
     assert flow.setup_warnings(log) == ["Warning: There are 13 output ports missing set_output_delay."]
     assert flow.setup_warnings("[INFO RCX-0443] 837 nets finished\n") == []
+    assert flow.setup_warnings("Warning: There is 1 unconstrained endpoint.\n  lfp_meta$_DFF_PN0_/D\n") == [
+        "Warning: There is 1 unconstrained endpoint."]
 
 
 # ROUTING AND ANTENNAS

@@ -17,12 +17,33 @@ import spectrum  # noqa: E402
 import transistor  # noqa: E402
 from bitstream import MeasurementError  # noqa: E402
 
-KNOWN = {"LEAK1": 0.9999, "GAIN1": 0.2531, "DAC1_ONE": -0.1266, "DAC1_ZERO": 0.1264, "SETTLE1": 0.0004,
-         "LEAK2": 0.9996, "GAIN2": 0.9965, "DAC2_ONE": -0.2492, "DAC2_ZERO": 0.2490, "SETTLE2": -0.0002}
-IDEAL = {"LEAK1": 1.0, "GAIN1": 0.25, "DAC1_ONE": -0.125, "DAC1_ZERO": 0.125, "SETTLE1": 0.0,
-         "HIGH1": 10.0, "LOW1": -10.0, "LEAK2": 1.0, "GAIN2": 1.0, "DAC2_ONE": -0.25, "DAC2_ZERO": 0.25,
-         "SETTLE2": 0.0, "HIGH2": 10.0, "LOW2": -10.0, "THRESHOLD": 0.0, "RESET1": 0.0, "RESET2": 0.0,
-         "FIRST_BIT": 1, "NOISE1": 0.0, "NOISE2": 0.0}
+KNOWN = {"LEAK1": 0.9999, "GAIN1": 0.2531, "REPEAT1": -7e-5, "CUBIC1": -4e-4, "DAC1_ONE": -0.1266,
+         "DAC1_ZERO": 0.1264, "SETTLE1": 0.0004, "COMPRESS1_3": 0.0, "COMPRESS1_5": 0.0,
+         "LEAK2": 0.9996, "GAIN2": 0.9965, "REPEAT2": 0.0, "CUBIC2": 0.0, "DAC2_ONE": -0.2492,
+         "DAC2_ZERO": 0.2490, "SETTLE2": -0.0002, "COMPRESS2_3": 2e-3, "COMPRESS2_5": 1e-3}
+IDEAL = {"LEAK1": 1.0, "GAIN1": 0.25, "REPEAT1": 0.0, "CUBIC1": 0.0, "DAC1_ONE": -0.125, "DAC1_ZERO": 0.125,
+         "SETTLE1": 0.0, "COMPRESS1_3": 0.0, "COMPRESS1_5": 0.0, "HIGH1": 10.0, "LOW1": -10.0,
+         "LEAK2": 1.0, "GAIN2": 1.0, "REPEAT2": 0.0, "CUBIC2": 0.0, "DAC2_ONE": -0.25, "DAC2_ZERO": 0.25,
+         "SETTLE2": 0.0, "COMPRESS2_3": 0.0, "COMPRESS2_5": 0.0, "HIGH2": 10.0, "LOW2": -10.0,
+         "THRESHOLD": 0.0, "RESET1": 0.0, "RESET2": 0.0, "FIRST_BIT": 1, "NOISE1": 0.0, "NOISE2": 0.0}
+KTC_INPUT = (257e-6, 257e-6)
+
+
+def output_of(charge, cube, fifth):
+    value = charge
+    for _ in range(20):
+        value -= (value + cube * value ** 3 + fifth * value ** 5 - charge) / (1 + 3 * cube * value ** 2 + 5 * fifth * value ** 4)
+    return value
+
+
+def update(values, which, state, source, bit, earlier):
+    """One cycle of an integrator, as the model's equation gives it."""
+    sign = 2.0 * bit - 1.0
+    key = str(which)
+    moved = (values["LEAK" + key] * state + values[f"COMPRESS{key}_3"] * state ** 3 + values[f"COMPRESS{key}_5"] * state ** 5
+             + (values["GAIN" + key] + values["REPEAT" + key] * sign * earlier) * source + values["CUBIC" + key] * source ** 3
+             + (values[f"DAC{key}_ONE"] if bit else values[f"DAC{key}_ZERO"]) + values["SETTLE" + key] * earlier)
+    return output_of(moved, values[f"COMPRESS{key}_3"], values[f"COMPRESS{key}_5"])
 
 
 def loop_rows(values, inputs, limit2=None, noise=0.0, seed=3):
@@ -34,11 +55,8 @@ def loop_rows(values, inputs, limit2=None, noise=0.0, seed=3):
     for value in inputs:
         bit = 1 if y2 > 0 else 0
         rows.append({"input": value, "y1": y1 + generator.normal(0, noise), "y2": y2 + generator.normal(0, noise), "bit": bit})
-        settle = 0.0 if previous is None else 2.0 * previous - 1.0
-        one = values["DAC1_ONE"] if bit else values["DAC1_ZERO"]
-        two = values["DAC2_ONE"] if bit else values["DAC2_ZERO"]
-        y1, y2 = (values["LEAK1"] * y1 + values["GAIN1"] * value + one + values["SETTLE1"] * settle,
-                  values["LEAK2"] * y2 + values["GAIN2"] * y1 + two + values["SETTLE2"] * settle)
+        earlier = 0.0 if previous is None else 2.0 * previous - 1.0
+        y1, y2 = update(values, 1, y1, value, bit, earlier), update(values, 2, y2, y1, bit, earlier)
         if limit2 is not None:
             y2 = max(-limit2, min(limit2, y2))
         previous = bit
@@ -51,53 +69,105 @@ def tone(count, amplitude=0.2832, period=48):
 
 # INTEGRATOR FIT
 
+def drive(count=256):
+    """The parameter run's shape: a tone, DC beyond full scale each way, and no overload."""
+    values = tone(112)
+    return values + [0.42] * 48 + [-0.42] * 48 + tone(count - 208, amplitude=0.1, period=24)
+
+
 def test_fit_recovers_known_coefficients(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    fitted = parameters.fit_integrators(loop_rows(KNOWN, tone(192), noise=20e-6))
+    fitted = parameters.fit_integrators(loop_rows(KNOWN, drive(), noise=5e-6), KTC_INPUT)
+    tolerance = {"REPEAT1": 2e-5, "CUBIC1": 2e-4, "COMPRESS2_3": 5e-4, "COMPRESS2_5": 5e-4}
     for name, value in KNOWN.items():
-        assert fitted[name] == pytest.approx(value, abs=2e-4), name
+        if name in ("COMPRESS1_3", "COMPRESS1_5", "REPEAT2", "CUBIC2"):
+            continue      # integrator 1 stays below 0.5 V, and integrator 2's input is never large
+        assert fitted[name] == pytest.approx(value, abs=tolerance.get(name, 1e-4)), name
     assert fitted["CLIPPED1"] == 0 and fitted["CLIPPED2"] == 0
+    assert fitted["WINDOW2"] > 0.5
     assert fitted["HIGH1"] == 3.6 and fitted["LOW2"] == -3.6     # no clipping seen: the supply bounds them
 
 
 def test_fit_tells_each_dac_polarity_apart(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     skewed = dict(KNOWN, DAC1_ONE=-0.1300, DAC1_ZERO=0.1200)
-    fitted = parameters.fit_integrators(loop_rows(skewed, tone(192), noise=20e-6))
+    fitted = parameters.fit_integrators(loop_rows(skewed, drive(), noise=5e-6), KTC_INPUT)
     assert fitted["DAC1_ONE"] == pytest.approx(-0.1300, abs=2e-4)
     assert fitted["DAC1_ZERO"] == pytest.approx(0.1200, abs=2e-4)
 
 
-def test_fit_sees_a_halved_input_gain(monkeypatch):
+def test_fit_sees_a_halved_input_gain_and_a_repeat_term_of_either_sign(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     halved = dict(KNOWN, GAIN1=KNOWN["GAIN1"] / 2)
-    fitted = parameters.fit_integrators(loop_rows(halved, tone(192), noise=20e-6))
+    fitted = parameters.fit_integrators(loop_rows(halved, drive(), noise=5e-6), KTC_INPUT)
     assert fitted["GAIN1"] == pytest.approx(KNOWN["GAIN1"] / 2, rel=2e-3)
+    for repeat in (3e-4, -3e-4):
+        fitted = parameters.fit_integrators(loop_rows(dict(KNOWN, REPEAT1=repeat), drive(), noise=5e-6), KTC_INPUT)
+        assert fitted["REPEAT1"] == pytest.approx(repeat, abs=3e-5)
+
+
+def test_fit_carries_the_compression_of_integrator_2(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    flat = dict(KNOWN, COMPRESS2_3=0.0, COMPRESS2_5=0.0)
+    squeezed = dict(KNOWN, COMPRESS2_3=0.02, COMPRESS2_5=0.0)
+    assert parameters.fit_integrators(loop_rows(flat, drive(), noise=5e-6), KTC_INPUT)["COMPRESS2_3"] == pytest.approx(0, abs=5e-4)
+    assert parameters.fit_integrators(loop_rows(squeezed, drive(), noise=5e-6), KTC_INPUT)["COMPRESS2_3"] == pytest.approx(0.02, abs=1e-3)
 
 
 def test_fit_leaves_out_clipped_cycles_and_reads_the_limits(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    doubled = dict(KNOWN, GAIN1=0.5, DAC1_ONE=-0.25, DAC1_ZERO=0.25)
-    rows = loop_rows(doubled, tone(192), limit2=0.6)
-    fitted = parameters.fit_integrators(rows)
+    rows = loop_rows(KNOWN, drive(), limit2=0.7)
+    fitted = parameters.fit_integrators(rows, KTC_INPUT)
     assert fitted["CLIPPED2"] > 0
-    assert fitted["HIGH2"] == pytest.approx(0.6) and fitted["LOW2"] == pytest.approx(-0.6)
-    assert fitted["GAIN1"] == pytest.approx(0.5, abs=1e-6)
+    assert fitted["WINDOW2"] < 0.7
+    assert fitted["HIGH2"] == pytest.approx(0.7) and fitted["LOW2"] == pytest.approx(-0.7)
+    assert fitted["GAIN1"] == pytest.approx(KNOWN["GAIN1"], abs=1e-6)
+
+
+def test_fit_takes_its_limits_from_rows_beyond_the_fitted_ones(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    rows = loop_rows(KNOWN, drive(), noise=5e-6)
+    overload = [dict(row, y2=min(1.2, max(-1.3, 8 * row["y2"]))) for row in rows[:40]]
+    fitted = parameters.fit_integrators(rows + overload, KTC_INPUT, fitted=(None, len(rows)))
+    assert fitted["CLIPPED2"] == 0
+    assert fitted["HIGH2"] == pytest.approx(1.2) and fitted["LOW2"] == pytest.approx(-1.3)
+    assert fitted["GAIN1"] == pytest.approx(KNOWN["GAIN1"], abs=1e-4)
+    for count in (10, len(rows) + len(overload) + 1):
+        with pytest.raises(MeasurementError):
+            parameters.fit_integrators(rows + overload, KTC_INPUT, fitted=(None, count))
 
 
 def test_fit_of_a_dc_run_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     # a constant input cannot be told from the DAC constants
     with pytest.raises(MeasurementError):
-        parameters.fit_integrators(loop_rows(KNOWN, [0.1] * 192))
+        parameters.fit_integrators(loop_rows(KNOWN, [0.1] * 256), KTC_INPUT)
 
 
 def test_fit_of_a_short_or_noisy_run_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(MeasurementError):
-        parameters.fit_integrators(loop_rows(KNOWN, tone(10)))
+        parameters.fit_integrators(loop_rows(KNOWN, tone(10)), KTC_INPUT)
+    # 60 uV rms on the outputs is about 340 uV at integrator 1's input, beyond its kT/C noise
     with pytest.raises(MeasurementError):
-        parameters.fit_integrators(loop_rows(KNOWN, tone(192), noise=20e-3))
+        parameters.fit_integrators(loop_rows(KNOWN, drive(), noise=60e-6), KTC_INPUT)
+    assert parameters.fit_integrators(loop_rows(KNOWN, drive(), noise=20e-6), KTC_INPUT)["RESIDUAL1"] < 40e-6
+
+
+def test_compression_that_turns_over_is_found():
+    assert parameters.monotonic(2e-3, 1e-3, 1.6)
+    assert not parameters.monotonic(-0.2, 0.0, 1.6)
+    assert not parameters.monotonic(0.0, -0.2, 1.6)
+
+
+def test_extraction_input_reaches_beyond_full_scale():
+    values = parameters.extraction_input()
+    assert len(values) == parameters.EXTRACTION_CYCLES + 1
+    assert max(values) == pytest.approx(0.8) and min(values) == pytest.approx(-0.8)
+    assert values.count(0.42) == 48 and values.count(-0.42) == 48
+    assert parameters.extraction_input(start=0.12)[:16] == [0.12] * 16
+    with pytest.raises(MeasurementError):
+        parameters.extraction_input(cycles=192)
 
 
 # COMPARATOR THRESHOLD
@@ -106,8 +176,13 @@ def rows_at(pairs):
     return [{"y2": 0.0, "bit": 1}] + [{"y2": value, "bit": bit} for value, bit in pairs]
 
 
-def test_threshold_midway_in_the_gap():
-    assert parameters.threshold(rows_at([(-1e-3, 0), (-3e-3, 0), (2e-3, 1), (5e-3, 1)])) == (pytest.approx(0.5e-3), 0)
+def test_threshold_nearest_zero_inside_the_gap():
+    assert parameters.threshold(rows_at([(-1e-3, 0), (-3e-3, 0), (2e-3, 1), (5e-3, 1)])) == (0.0, 0)
+    # a gap that leaves zero out gives its side nearest zero, 10 uV inside the gap
+    assert parameters.threshold(rows_at([(2e-3, 0), (-3e-3, 0), (6e-3, 1), (9e-3, 1)])) == (pytest.approx(2.01e-3), 0)
+    assert parameters.threshold(rows_at([(-6e-3, 0), (-9e-3, 0), (-2e-3, 1), (5e-3, 1)])) == (pytest.approx(-2.01e-3), 0)
+    # a gap narrower than 20 uV gives its middle
+    assert parameters.threshold(rows_at([(2e-3, 0), (2.01e-3, 1)])) == (pytest.approx(2.005e-3), 0)
 
 
 def test_threshold_counts_a_misfit_in_either_order():
@@ -116,7 +191,7 @@ def test_threshold_counts_a_misfit_in_either_order():
     backward = parameters.threshold(rows_at(list(reversed(pairs))))
     assert forward == backward
     assert forward[1] == 1
-    assert forward[0] == pytest.approx(0.5e-3)
+    assert forward[0] == 0.0
 
 
 def test_threshold_of_one_polarity_fails():
@@ -287,6 +362,22 @@ def test_model_outputs_stay_inside_their_limits(tmp_path):
     image = model_image(tmp_path, dict(IDEAL, HIGH2=0.3, LOW2=-0.2))
     _, _, _, swing2 = icarus.simulate(image, str(tmp_path), "clip", 4096, amplitude=0.38, frequency=1093.75)
     assert swing2 == pytest.approx(0.3, abs=1e-9)
+
+
+@needs_icarus
+def test_one_step_follows_the_equations(tmp_path):
+    values = dict(IDEAL)
+    values.update(KNOWN)
+    values.update(COMPRESS1_3=0.01, COMPRESS1_5=-2e-3, REPEAT2=1e-4, CUBIC2=-2e-4, THRESHOLD=1e-3)
+    parameters.write_header(values, str(tmp_path / "parameters.svh"), "a test")
+    rows = loop_rows(values, drive(64), seed=5)
+    updates = icarus.one_step(str(tmp_path), rows)
+    for index, (first, second, decision) in enumerate(updates):
+        assert first == pytest.approx(rows[index + 1]["y1"], abs=1e-9)
+        assert second == pytest.approx(rows[index + 1]["y2"], abs=1e-9)
+        assert decision == int(rows[index]["y2"] > 1e-3)
+    with pytest.raises(MeasurementError):
+        icarus.one_step(str(tmp_path), rows[:1])
 
 
 def test_model_without_parameters_fails(tmp_path):

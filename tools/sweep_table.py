@@ -1,6 +1,7 @@
 import argparse
 import glob
 import json
+import math
 import os
 import sys
 
@@ -9,8 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-TONE_KEYS = {"level_dbfs", "sndr_db", "hd3_db", "swing1_v", "swing2_v", "clipped"}
-DC_KEYS = {"level", "reading", "error_pct", "lowest_word", "highest_word", "swing1_v", "swing2_v", "clipped"}
+TONE_KEYS = {"level_dbfs", "sndr_db", "hd3_db", "swing1_v", "swing2_v", "clipped", "outside_window"}
+DC_KEYS = {"level", "reading", "error_pct", "lowest_word", "highest_word", "swing1_v", "swing2_v", "clipped",
+           "outside_window"}
+RECORD_KEYS = ("corner", "record_words", "window1_v", "window2_v", "tones", "dc", "phases", "short_phases")
 
 
 class SweepError(Exception):
@@ -25,60 +28,135 @@ def read_sweep(path):
             record = json.load(handle)
     except json.JSONDecodeError as error:
         raise SweepError(f"{path}: {error}") from None
-    for key in ("corner", "record_words", "tones", "dc", "phases", "short_phases"):
+    if not isinstance(record, dict):
+        raise SweepError(f"{path}: not a sweep record")
+    for key in RECORD_KEYS:
         if key not in record:
             raise SweepError(f"{path}: no '{key}'")
+    for key in ("window1_v", "window2_v"):
+        if not number(record[key]) or record[key] <= 0:
+            raise SweepError(f"{path}: {key} is {record[key]!r}")
     for name, keys in (("tones", TONE_KEYS), ("dc", DC_KEYS)):
-        if not record[name]:
+        if not isinstance(record[name], list) or not record[name]:
             raise SweepError(f"{path}: no {name}")
         for point in record[name]:
-            if set(point) != keys:
-                raise SweepError(f"{path}: a {name} point has {sorted(point)}")
-    if not record["phases"] or not record["short_phases"]:
-        raise SweepError(f"{path}: no phase runs")
+            if not isinstance(point, dict) or set(point) != keys:
+                raise SweepError(f"{path}: a {name} point has {sorted(point) if isinstance(point, dict) else point}")
+            check_point(path, record, point)
+    for key in ("phases", "short_phases"):
+        if not isinstance(record[key], list) or not record[key] or not all(number(value) for value in record[key]):
+            raise SweepError(f"{path}: no usable {key}")
     return record
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_point(path, record, point):
+    """A point's figures are numbers, and its outside_window flag agrees with its swings and the windows."""
+    for key, value in point.items():
+        if key in ("clipped", "outside_window"):
+            if not isinstance(value, bool):
+                raise SweepError(f"{path}: {key} is {value!r}, not true or false")
+        elif not number(value):
+            raise SweepError(f"{path}: {key} is {value!r}")
+    if point["swing1_v"] < 0 or point["swing2_v"] < 0:
+        raise SweepError(f"{path}: a negative swing")
+    beyond = point["swing1_v"] > record["window1_v"] or point["swing2_v"] > record["window2_v"]
+    if beyond != point["outside_window"]:
+        raise SweepError(f"{path}: outside_window is {point['outside_window']} for swings of "
+                         f"{point['swing1_v']} / {point['swing2_v']} V in windows of "
+                         f"{record['window1_v']} / {record['window2_v']} V")
 
 
 def read_all(folder):
     records = {}
     for corner in CORNERS:
-        records[corner] = read_sweep(os.path.join(folder, corner, "sweep.json"))
+        path = os.path.join(folder, corner, "sweep.json")
+        records[corner] = read_sweep(path)
+        if records[corner]["corner"] != corner:
+            raise SweepError(f"{path}: a record of {records[corner]['corner']!r}")
     extra = set(os.path.basename(os.path.dirname(path)) for path in glob.glob(os.path.join(folder, "*", "sweep.json")))
     if extra - set(CORNERS):
         raise SweepError(f"records of unknown corners: {sorted(extra - set(CORNERS))}")
     return records
 
 
-def yes_no(flag):
-    return "yes" if flag else "no"
+def aligned(records, name, key):
+    """Each level of a sweep with the points of every corner at it, in the order of the first corner."""
+    table = []
+    for index, point in enumerate(records[CORNERS[0]][name]):
+        row = [records[corner][name][index] if index < len(records[corner][name]) else None for corner in CORNERS]
+        if any(entry is None or entry[key] != point[key] for entry in row):
+            raise SweepError(f"the corners' {name} levels differ")
+        table.append((point[key], row))
+    if any(len(records[corner][name]) != len(table) for corner in CORNERS):
+        raise SweepError(f"the corners' {name} levels differ")
+    return table
+
+
+def corners_with(row, flag):
+    return [corner for corner, entry in zip(CORNERS, row) if entry[flag]]
+
+
+def corner_list(corners):
+    return "every corner" if corners == CORNERS else ", ".join(corners)
+
+
+def joined(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def swing_cell(record, point):
+    return (f"{point['swing1_v']:.3f} / {point['swing2_v']:.3f} "
+            f"({record['window1_v']:.3f} / {record['window2_v']:.3f})")
+
+
+def outside_sentence(records):
+    groups = []
+    for name, key, label, unit, form in (("tones", "level_dbfs", "the tones at", " dBFS", "{}"),
+                                         ("dc", "level", "the DC inputs of", "", "{:+.1f}")):
+        points = []
+        for level, row in aligned(records, name, key):
+            corners = corners_with(row, "outside_window")
+            if corners:
+                points.append(f"{form.format(level)}{unit} ({corner_list(corners)})")
+        if points:
+            groups.append(f"{label} {joined(points)}")
+    if not groups:
+        return "Every tone and DC input keeps both outputs inside their windows at every corner."
+    return f"Outside the windows lie {joined(groups)}."
 
 
 def markdown(records, run):
     lines = [f"Model amplitude sweep from `make sweep` ({run}). Figures come from the model, with parameters "
-             "taken at each corner from runs of the modulator as wired.", ""]
+             "taken at each corner from runs of the modulator as wired.", "",
+             "Each swing is the largest magnitude of an integrator's differential output at the end of P1 over the "
+             "record. The window in brackets after it is the range of that output over which the integrator's "
+             "equation was fitted in the corner's parameter run, and the model is trusted only inside it. A point "
+             "lies outside the fitted range when either swing exceeds its own window.", "",
+             outside_sentence(records), ""]
     words = records[CORNERS[0]]["record_words"]
+    swing_heads = " | ".join(f"Swing 1 / 2 (window) {corner} (V)" for corner in CORNERS)
     lines += [f"### Tones, -3 dBFS to 0 dBFS and below ({words:,} words a record)", "",
-              "| Level (dBFS) | " + " | ".join(f"SNDR {c} (dB)" for c in CORNERS) + " | "
-              + " | ".join(f"Swing 1 / 2 {c} (V)" for c in CORNERS) + " | Clipped |",
-              "|" + "---|" * (2 * len(CORNERS) + 2)]
-    for index, point in enumerate(records[CORNERS[0]]["tones"]):
-        row = [records[c]["tones"][index] for c in CORNERS]
-        if any(entry["level_dbfs"] != point["level_dbfs"] for entry in row):
-            raise SweepError("the corners' tone levels differ")
-        clipped = ", ".join(c for c, entry in zip(CORNERS, row) if entry["clipped"]) or "no"
-        lines.append(f"| {point['level_dbfs']} | " + " | ".join(f"{entry['sndr_db']:.1f}" for entry in row) + " | "
-                     + " | ".join(f"{entry['swing1_v']:.2f} / {entry['swing2_v']:.2f}" for entry in row)
-                     + f" | {clipped} |")
+              "| Level (dBFS) | " + " | ".join(f"SNDR {corner} (dB)" for corner in CORNERS) + f" | {swing_heads} "
+              "| Clipped | Outside window |",
+              "|" + "---|" * (2 * len(CORNERS) + 3)]
+    for level, row in aligned(records, "tones", "level_dbfs"):
+        lines.append(f"| {level} | " + " | ".join(f"{entry['sndr_db']:.1f}" for entry in row) + " | "
+                     + " | ".join(swing_cell(records[corner], entry) for corner, entry in zip(CORNERS, row))
+                     + f" | {', '.join(corners_with(row, 'clipped')) or 'no'}"
+                     + f" | {', '.join(corners_with(row, 'outside_window')) or 'no'} |")
     lines += ["", "### DC inputs", "",
-              "| Input (of full scale) | " + " | ".join(f"Error {c} (% FS)" for c in CORNERS) + " | "
-              + " | ".join(f"Swing 1 / 2 {c} (V)" for c in CORNERS) + " | Clipped |",
-              "|" + "---|" * (2 * len(CORNERS) + 2)]
-    for index, point in enumerate(records[CORNERS[0]]["dc"]):
-        row = [records[c]["dc"][index] for c in CORNERS]
-        clipped = ", ".join(c for c, entry in zip(CORNERS, row) if entry["clipped"]) or "no"
-        lines.append(f"| {point['level']:+.1f} | " + " | ".join(f"{entry['error_pct']:+.2f}" for entry in row) + " | "
-                     + " | ".join(f"{entry['swing1_v']:.2f} / {entry['swing2_v']:.2f}" for entry in row)
-                     + f" | {clipped} |")
+              "| Input (of full scale) | " + " | ".join(f"Error {corner} (% FS)" for corner in CORNERS)
+              + f" | {swing_heads} | Clipped | Outside window |",
+              "|" + "---|" * (2 * len(CORNERS) + 3)]
+    for level, row in aligned(records, "dc", "level"):
+        lines.append(f"| {level:+.1f} | " + " | ".join(f"{entry['error_pct']:+.2f}" for entry in row) + " | "
+                     + " | ".join(swing_cell(records[corner], entry) for corner, entry in zip(CORNERS, row))
+                     + f" | {', '.join(corners_with(row, 'clipped')) or 'no'}"
+                     + f" | {', '.join(corners_with(row, 'outside_window')) or 'no'} |")
     lines += ["", "### Spread over the tone's phase at -3 dBFS", "",
               "| Corner | Long record, min to max (dB) | 4,096-cycle record, min to max (dB) |", "|---|---|---|"]
     for corner in CORNERS:
@@ -87,15 +165,23 @@ def markdown(records, run):
     return "\n".join(lines) + "\n"
 
 
-def plot(records, output):
+def plot(records, output, run):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    outside = [], []
     for corner in CORNERS:
         tones = records[corner]["tones"]
         axes.plot([point["level_dbfs"] for point in tones], [point["sndr_db"] for point in tones], marker=".", label=corner)
+        for point in tones:
+            if point["outside_window"]:
+                outside[0].append(point["level_dbfs"])
+                outside[1].append(point["sndr_db"])
+    if outside[0]:
+        axes.scatter(outside[0], outside[1], s=60, facecolors="none", edgecolors="black", linewidths=0.8,
+                     label="outside the fitted window", zorder=3)
     axes.axhline(60, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input (dBFS)")
     axes.set_ylabel("SNDR in 5 kHz (dB)")
-    axes.set_title("model SNDR against input amplitude, 12-bit words", fontsize=9)
+    axes.set_title(f"model SNDR against input amplitude, 12-bit words\n{run}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -114,7 +200,7 @@ def main(arguments=None):
         text = markdown(records, options.run)
         with open(options.table, "w") as handle:
             handle.write(text)
-        plot(records, options.plot)
+        plot(records, options.plot, options.run)
     except SweepError as error:
         print(f"sweep_table: {error}", file=sys.stderr)
         return 1

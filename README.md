@@ -73,27 +73,38 @@ Four planted faults are patches applied to a copy of the project, each of which 
 
 ## Model
 
-`model/modulator_model.sv` is a real-number model of the modulator with one update a clock cycle. The comparator decides at the falling edge on integrator 2's held output, and at the rising edge both integrators take the charge of that cycle:
+`model/modulator_model.sv` is a real-number model of the modulator with one update a clock cycle. The comparator decides at the falling edge on integrator 2's held output, and at the rising edge both integrators take the charge of that cycle. Each integrator's charge, in volts at its output, is q(y) = y + C3 y^3 + C5 y^5, so that the output falls short of the charge where the OTA's gain drops at large swing:
 
 ```
-y1[k+1] = LEAK1 y1[k] + GAIN1 u[k] + DAC1(d[k]) + SETTLE1 (2 d[k-1] - 1) + n1[k]
-y2[k+1] = LEAK2 y2[k] + GAIN2 y1[k] + DAC2(d[k]) + SETTLE2 (2 d[k-1] - 1) + n2[k]
-d[k]    = y2[k] > THRESHOLD
+q1(y1[k+1]) = q1(y1[k]) - (1 - LEAK1) y1[k] + (GAIN1 + REPEAT1 s[k] s[k-1]) u[k] + CUBIC1 u[k]^3
+              + DAC1(d[k]) + SETTLE1 s[k-1] + n1[k]
+q2(y2[k+1]) = q2(y2[k]) - (1 - LEAK2) y2[k] + (GAIN2 + REPEAT2 s[k] s[k-1]) y1[k] + CUBIC2 y1[k]^3
+              + DAC2(d[k]) + SETTLE2 s[k-1] + n2[k]
+d[k]        = y2[k] > THRESHOLD,   s[k] = 2 d[k] - 1
 ```
 
-Here u is the differential input in volts at the end of P1, y1 and y2 are the differential outputs at the end of P1, DAC1 and DAC2 take one value for a one and another for a zero, and each output is held between its limits. `model/model_tb.sv` drives the model with a DC level or a tone from a reset release eight cycles in, as the transistor benches do, and feeds BS to `rtl/sinc3_decimator.sv`.
+Here u is the differential input in volts at the end of P1, y1 and y2 are the differential outputs at the end of P1, DAC1 and DAC2 take one value for a one and another for a zero, and each output is held between its limits. REPEAT is the change of input gain when the decision repeats, and CUBIC is the input's third-order term. `model/model_tb.sv` drives the model with a DC level or a tone from a reset release eight cycles in, as the transistor benches do, and feeds BS to `rtl/sinc3_decimator.sv` in either of its modes.
 
-Every parameter comes from simulation at the corner and mismatch sample of the run that uses it. `model/parameters.py` runs `model/modulator_run.sp`, which includes `spice/modulator.spice` as it is, with the cells of `$SIGNOFF_NETLIST` and the kit of `$SIGNOFF_HEADER`, the same sources, clock, breakpoints and loads as modulator_density, and the same integration settings. One run of 192 cycles from reset carries a -3 dBFS tone at 13.3 kHz and then 24 cycles at +0.8 V and 24 at -0.8 V (twice full scale), which drive both integrators into their limits. The states are read 10 ns before each rising edge and the decision from BS at that edge.
+Every parameter comes from simulation at the corner and mismatch sample of the run that uses it. `model/parameters.py` runs `model/modulator_run.sp`, which includes `spice/modulator.spice` as it is, with the cells of `$SIGNOFF_NETLIST` and the kit of `$SIGNOFF_HEADER`, the same sources, clock, breakpoints and loads as modulator_density, and the same integration settings. One run of 257 cycles from reset carries a -3 dBFS tone at 13.3 kHz for 112 cycles, then DC at +0.42 V and -0.42 V (1.05 of full scale) for 48 cycles each, which drives integrator 2 beyond a 0 dBFS tone's usual swing, and then 25 cycles at +0.8 V and 24 at -0.8 V (twice full scale), which drive both integrators into their limits. The states are read 10 ns before each rising edge and the decision from BS at that edge.
 
 | Parameter | Taken from |
 |---|---|
-| LEAK, GAIN, DAC for a one and for a zero, SETTLE | least squares on each integrator's equation, over the widest range of outputs in which it holds to 80 uV rms |
-| HIGH, LOW | the extremes that an output reached where it left that range; a side that never left it is held within the supply |
-| THRESHOLD | the middle of the widest gap in integrator 2's output between decisions, leaving the fewest decisions unexplained (printed as comparator_misfits) |
+| LEAK, GAIN, REPEAT, CUBIC, DAC for a one and for a zero, SETTLE, C3, C5 | least squares on each integrator's equation over the tone and DC cycles, over the widest range of outputs in which the residual, referred to the integrator's input, stays within the kT/C noise there (about 257 uV); a fit that holds nowhere to that fails the bench |
+| WINDOW | that range: the largest magnitude of the integrator's output (and, for integrator 2, of its input) over the fitted cycles |
+| HIGH, LOW | the extremes that an output reached where it left its window; a side that never left it is held within the supply |
+| THRESHOLD | of the thresholds that leave the fewest decisions unexplained by integrator 2's recorded output, the one nearest zero (the latch is drawn symmetric); the misfits are printed per 256 decisions |
 | RESET1, RESET2, FIRST_BIT | the first cycle after the release; the agreement bench starts the run at its own DC input for 16 cycles, because the first strobe sees integrator 2 within microvolts of zero and its decision depends on the input |
 | NOISE1, NOISE2 | kT/C of each sampling capacitor (4 kT/Cs at its input, times its gain), with Cs from an AC run of the integrator's own capacitor line at the cs that the modulator level gives it; seeded Gaussian samples |
 
-A slip in `spice/modulator.spice` therefore reaches the model. The bench `model` prints the parameters (the input offset as offset_mv), then the SNDR of the decimator's 12-bit words in the 5 kHz band for a -3 dBFS tone at 1,000.37 Hz over 32,768 words with kT/C noise on (sndr_db), and the SNDR of the bitstream on the 4,096-cycle record of `make sndr` with the noise off, as the transistors are silent in transient (sndr_4096_db). The bench `model_agreement` runs the modulator on transistors for 1,026 cycles at its DC input with its own deck and the model with that corner's parameters, both from reset, counts the last 1,024 decisions of each as modulator_density does, and prints the difference of the two ones-densities in percent of full scale. `make sweep RUN="..."` runs the model at each corner from -60 to 0 dBFS and at DC inputs up to 1.2 of full scale, and writes `doc/model_sweep.md` and `doc/model_sweep.png`. `model/parameters_tt.svh` is written by `model/parameters.py` in a run of the model bench at tt and is committed for the decimator bench, which takes the model's bitstream as one more stimulus.
+The overload's first cycles step integrator 2 by more than any in-range signal does, and it slews there, so the overload gives the limits only and stays out of the fit. A slip in `spice/modulator.spice` or in the blocks it uses reaches the model.
+
+The bench `model` prints the parameters (the input offset as offset_mv), then the SNDR of the decimator's 12-bit words in the 5 kHz band for a -3 dBFS tone at 1,000.37 Hz over 32,768 words with kT/C noise on (sndr_db), and the SNDR of the bitstream on the 4,096-cycle record of `make sndr` with the noise off, as the transistors are silent in transient (sndr_4096_db). With the decimator's LFP input high it then records 8,192 16-bit words at 2.5 kS/s of a -3 dBFS tone at 99.79 Hz with kT/C noise on, and prints sndr_lfp_db and hd3_lfp_db in the band from bin 2 (0.61 Hz) to 625 Hz. snr_lfp_db adds to the words' own noise, as power, the input-referred noise of integrator 1's OTA from 0.5 to 625 Hz, a .noise estimate of the OTA in its integrating phase (`model/ota_noise.py`), because that noise is not shaped by the loop and the model does not carry it.
+
+The bench `model_agreement` runs the modulator on transistors for 1,026 cycles at its DC input with its own deck and the model with that corner's parameters, both from reset, counts the last 1,024 decisions of each as modulator_density does, and prints the difference of the two ones-densities in percent of full scale.
+
+The bench `model_fidelity` holds the model to the transistors on a run that its fit never saw: its own parameter run, then 1,030 cycles of the modulator as wired with a 0 dBFS tone at 1,250 Hz that starts at its positive peak. For each recorded cycle `model/step_tb.sv` calls the model's own update functions in Icarus from the recorded states, and the bench compares each update with the next recorded state. Integrator 1's residual is referred to the input through GAIN1, and integrator 2's through its first difference and GAIN1 GAIN2, since it enters the loop one integration later. The sum is weighted by the decimator's sinc3 and its rms in the 5 kHz band over the last 1,024 cycles is inband_error_uv. inband_ktc_uv is the model's own kT/C noise read the same way, and the row holds their ratio (inband_ratio) at 1 or less. A residual tied to the input sample puts all its power in the band, where kT/C noise puts 1/64 of its own, so this bound sees a distortion that the broadband residuals (broadband1_uv, broadband2_uv, also printed) would hide. misfits counts the decisions that the model's threshold gets wrong from the recorded integrator 2, held at 1 in 256. The run also prints its largest swings beside the fitted windows, and outside_window marks a run whose swing leaves them. The model leaves out the OTAs' noise, the comparator's noise and hysteresis, clock jitter, slewing and the settling that carries from one cycle to the next beyond SETTLE and REPEAT.
+
+`make sweep RUN="..."` runs the model at each corner from -60 to 0 dBFS and at DC inputs up to 1.2 of full scale, and writes `doc/model_sweep.md` and `doc/model_sweep.png`, with each corner's windows beside the swings. `model/parameters_tt.svh` is written by `model/parameters.py` in a run of the model bench at tt and is committed for the decimator bench, which takes the model's bitstream as one more stimulus.
 
 ## Simulation cost
 
@@ -152,7 +163,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 | integrator_ota | fully differential folded cascode with nfet_01v8_lvt inputs |
 | comparator | StrongARM latch on a delayed strobe, set and reset gated by the strobe, SR latch with buffered outputs |
 | clock_phases | non-overlapping P1 (CLK low, sampling) and P2 (CLK high, integrating), delayed phases and the strobe, from kit standard cells |
-| sinc3_decimator | `rtl/sinc3_decimator.sv`: three integrators at 640 kHz, three combs at 20 kS/s, 16-bit registers, a rounded and saturated 12-bit word |
+| sinc3_decimator | `rtl/sinc3_decimator.sv`: three integrators at 640 kHz, three combs at the word rate, 25-bit registers, a rounded and saturated 12-bit word at 20 kS/s or, with lfp high, a 16-bit word at 2.5 kS/s |
 
 The channel's pins are listed below.
 
@@ -168,20 +179,23 @@ The channel's pins are listed below.
 
 ## Decimator
 
-`rtl/sinc3_decimator.sv` turns the bitstream into 12-bit words at 20 kS/s. Three integrators run at the 640 kHz clock and three combs at the word rate, all in 16-bit registers that wrap. The filter's exact result lies between 0 and 32768, so the wrap never shows in a word. The result is rounded to 12 bits (half up) and held at 4095, because a run of 94 ones or more gives 32768, which would round to 4096 and wrap to code 0. An overload, or BS held high, therefore reads as positive full scale.
+`rtl/sinc3_decimator.sv` turns the bitstream into 12-bit words at 20 kS/s. Three integrators run at the 640 kHz clock and three combs at the word rate, all in 25-bit registers that wrap. The filter's exact result lies between 0 and 32768, so the wrap never shows in a word. The result is rounded to 12 bits (half up) and held at 4095, because a run of 94 ones or more gives 32768, which would round to 4096 and wrap to code 0. An overload, or BS held high, therefore reads as positive full scale.
 
 | Pin | Direction | Meaning |
 |---|---|---|
 | clk | input | the modulator's CLK, 640 kHz |
-| rst_n | input | asynchronous, active low; clears every register and sets dout to 2048 |
+| rst_n | input | asynchronous, active low; clears every register, selects the 12-bit words and sets dout to 2048 |
+| lfp | input | static host pin, high for 16-bit words at 2.5 kS/s |
 | bs | input | the channel's BS, sampled at the rising edge of clk |
-| dout[11:0] | output | word, offset binary, changes at a rising edge of clk and holds for 32 cycles |
+| dout[15:0] | output | word, offset binary, changes at a rising edge of clk and holds for 32 or 256 cycles; dout[15:12] is zero for 12-bit words |
 | valid | output | high for one clock cycle after each new word |
 
 A word is round(4096 x density of ones over the filter's window), so mid-scale 2048 stands for a density of one half. In terms of the input, a word is 2048 + 1638.4 x, where x is the input as a fraction of the specification's full scale (+-4 mV at the electrodes, +-0.4 V at the front-end output). Word m after a release of rst_n covers the bits sampled at rising edges 32 m - 65 to 32 m + 28, counting the first edge after the release as 0, and appears at edge 32 m + 31. The group delay from the sampling edge to the edge that sets valid is therefore 49.5 clock periods (77.3 us): 46.5 for the filter and 3 for the integrator registers. The first three words after a release cover fewer than 94 bits and should be discarded.
 
-The filter's droop of about 2.7 dB at 5 kHz is left to the host. The decimator bench prints it from the RTL (droop_5k_db), and the datasheet gives the figure.
+With lfp high, the same filter decimates by 256 into 16-bit words at 2.5 kS/s for local field potentials (round(65536 x density), held at 65535) on dout[15:0]. With lfp low, dout[11:0] carries the 12-bit words above and dout[15:12] is zero. lfp passes through a two-flop synchroniser, and each change restarts the filter. valid then stays low until the first word whose whole window follows the restart, at edge i + 130 in normal mode and i + 1026 in LFP mode for a change first sampled at edge i. rst_n selects the 12-bit words, so with lfp high through a reset the first 16-bit word comes at edge 1026 after the release. The group delay of the 16-bit words is 385.5 clock periods (602.3 us).
 
-The bench `benches/decimator.py` drives `benches/decimator_tb.sv` in Icarus and compares every word with a direct convolution of the bits with the 94-tap sinc3 kernel, rounded and held the same way, so the reference shares no structure with the RTL. Its stimuli are all ones, all zeros, alternating bits, a step from a quarter to three quarters of full scale, 200 ones and 200 zeros inside a tone with the recovery after each, a reset inside a stimulus, seeded bitstreams of an ideal second-order loop (a -3 dBFS tone at 1 kHz, and tones at 1 kHz and 5 kHz for the droop), and 8,192 cycles of the model's bitstream with a -3 dBFS tone at 1 kHz and its kT/C noise, from the parameters in `model/parameters_tt.svh`. Every run starts with the registers unknown and the clock running, then holds rst_n low for four cycles while BS toggles, and counts every unknown or floating bit of dout and valid at each cycle after the release.
+The filter's droop of about 2.7 dB at 5 kHz is left to the host, and so is the same droop of the 16-bit words at 625 Hz. The decimator bench prints it from the RTL (droop_5k_db), and the datasheet gives the figure.
 
-`flow/flow.py` takes the RTL through the stock OpenROAD-flow-scripts flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) with the slow and fast Liberty corners, a 1,562.5 ns clock, a 5 % derate at both corners and a hold margin of 0.1 ns. It then times the routed database at each corner with its own Liberty and extraction rules, and reads the router's DRC report, a DRC check of the final database and check_antennas. BS is timed as an input that changes 0 to 100 ns after the falling edge. rst_n is asynchronous to CLK, so its spread to the registers is bounded to 10 ns and its release is not timed against an edge. At the first edge after a release only bit 0 of the phase counter and of the first integrator can leave its reset value, so a release inside a recovery window shifts the word phase by a cycle or drops the first bit, and no register is left inconsistent.
+The bench `benches/decimator.py` drives `benches/decimator_tb.sv` in Icarus and compares every word with a direct convolution of the bits with the 94-tap sinc3 kernel, rounded and held the same way, so the reference shares no structure with the RTL. Its stimuli are all ones, all zeros, alternating bits, a step from a quarter to three quarters of full scale, 200 ones and 200 zeros inside a tone with the recovery after each, a reset inside a stimulus, seeded bitstreams of an ideal second-order loop (a -3 dBFS tone at 1 kHz, and tones at 1 kHz and 5 kHz for the droop), and 8,192 cycles of the model's bitstream with a -3 dBFS tone at 1 kHz and its kT/C noise, from the parameters in `model/parameters_tt.svh`. Every run starts with the registers unknown and the clock running, then holds rst_n low for four cycles while BS toggles, and counts every unknown or floating bit of dout and valid at each cycle after the release. The bench runs its stimuli in both modes and with lfp changing in the middle of a stimulus, and prints lfp_words, lfp_failures, lfp_unknown_outputs and droop_625_db for those cases.
+
+`flow/flow.py` takes the RTL through the stock OpenROAD-flow-scripts flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) with the slow and fast Liberty corners, a 1,562.5 ns clock, a 5 % derate at both corners and a hold margin of 0.1 ns. It then times the routed database at each corner with its own Liberty and extraction rules, and reads the router's DRC report, a DRC check of the final database and check_antennas. BS is timed as an input that changes 0 to 100 ns after the falling edge. rst_n is asynchronous to CLK, so its spread to the registers is bounded to 10 ns and its release is not timed against an edge. lfp enters through a two-flop synchroniser and is bounded the same way. At the first edge after a release only bit 0 of the phase counter and of the first integrator can leave its reset value, so a release inside a recovery window shifts the word phase by a cycle or drops the first bit, and no register is left inconsistent.

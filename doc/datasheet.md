@@ -31,9 +31,10 @@ The decimator's pins:
 | Pin | Direction | Meaning |
 |---|---|---|
 | clk | input | the modulator's CLK |
-| rst_n | input | asynchronous, active low; clears every register and sets dout to 2048 |
+| rst_n | input | asynchronous, active low; clears every register, selects the 12-bit words and sets dout to 2048 |
+| lfp | input | static host pin: low for 12-bit words at 20 kS/s, high for 16-bit words at 2.5 kS/s |
 | bs | input | BS, sampled at the rising edge of clk |
-| dout[11:0] | output | word, offset binary, changes at a rising edge of clk and holds for 32 cycles |
+| dout[15:0] | output | word, offset binary, changes at a rising edge of clk and holds for 32 or 256 cycles; dout[15:12] is zero for 12-bit words |
 | valid | output | high for one clock cycle after each new word |
 
 ## Front end
@@ -99,26 +100,40 @@ The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol a
 
 ## Model
 
-The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input, one step for each DAC polarity, a leak, a step left by the previous decision and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 192-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone and then with twice full scale each way, so that a slip in that file reaches the model. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. Figures from the model bench in CI 6d6bf04 (the same in CI 21227fa):
+The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input and its change when the decision repeats, a cubic input term, one step for each DAC polarity, a leak, a step left by the previous decision, a compression of its output by third- and fifth-order terms, and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 257-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone, then DC at 1.05 of full scale each way, then twice full scale each way, so that a slip in that file reaches the model. The fit holds over each integrator's window, the largest output over which its residual stays within the kT/C noise at its input. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. The parameters at each corner come from the model bench:
+
+<!-- model parameter table: written by tools/model_table.py from the run folders of a signoff run -->
+Figures from run: signoff sim of model and model_fidelity at each corner, working tree on 9dadb29 (build/model_CORNER, build/fid_CORNER).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Integrator 1 input gain | 0.25301 | 0.25545 | 0.25094 |
-| Integrator 1 step for a one, for a zero | -126.53, +126.54 mV | -127.67, +127.66 mV | -125.41, +125.42 mV |
-| Input offset | -0.011 mV | +0.009 mV | -0.008 mV |
-| Integrator 1 leak a cycle | 0.99985 | 0.99955 | 0.99977 |
-| Integrator 1 step left by the previous decision | +0.014 mV | +0.026 mV | -0.009 mV |
-| Integrator 2 gain | 0.99650 | 0.99255 | 0.99760 |
-| Integrator 2 step for a one, for a zero | -249.15, +249.15 mV | -248.22, +248.22 mV | -249.35, +249.35 mV |
-| Integrator 2 leak a cycle | 0.99962 | 0.99959 | 0.99967 |
-| Output limits, integrator 1 | -1.536 to +1.533 V | -1.469 to +1.476 V | -1.602 to +1.576 V |
-| Output limits, integrator 2 | -1.577 to +1.557 V | -1.513 to +1.503 V | -1.623 to +1.593 V |
-| Comparator threshold at integrator 2 | +3.08 mV | -3.00 mV | +1.08 mV |
-| Fit residual, integrator 1 and 2 | 70, 13 uV rms | 74, 40 uV rms | 46, 6 uV rms |
-| Sampling capacitor | 250.6 fF | 284.2 fF | 219.2 fF |
-| kT/C at integrator 1's output, a cycle | 65.1 uV rms | 58.9 uV rms | 73.8 uV rms |
+| Integrator 1 input gain | 0.25315 | 0.25535 | 0.25097 |
+| Integrator 1 input gain change when the decision repeats | -1.57e-06 | -1.10e-05 | -4.76e-06 |
+| Integrator 1 cubic input term (1/V^2) | -5.90e-04 | -3.44e-04 | -2.41e-04 |
+| Integrator 1 step for a one, for a zero | -126.54, +126.54 mV | -127.67, +127.67 mV | -125.42, +125.42 mV |
+| Input offset | -0.0002 mV | +0.0022 mV | -0.0005 mV |
+| Integrator 1 leak a cycle | 0.99988 | 0.99985 | 0.99989 |
+| Integrator 1 step left by the previous decision | -0.003 mV | +0.041 mV | -0.016 mV |
+| Integrator 1 output compression C3 (1/V^2), C5 (1/V^4) | -4.52e-03, +1.31e-02 | -5.19e-04, -8.78e-03 | -2.87e-03, +4.67e-03 |
+| Integrator 1 fitted window | +-0.374 V | +-0.380 V | +-0.392 V |
+| Integrator 1 output limits | -1.539 to +1.534 V | -1.470 to +1.476 V | -1.604 to +1.578 V |
+| Integrator 2 gain | 0.99645 | 0.99213 | 0.99753 |
+| Integrator 2 gain change when the decision repeats | -5.99e-06 | +5.96e-05 | +6.91e-05 |
+| Integrator 2 cubic input term (1/V^2) | +1.65e-03 | +7.58e-03 | +1.09e-03 |
+| Integrator 2 step for a one, for a zero | -249.16, +249.16 mV | -248.20, +248.21 mV | -249.33, +249.33 mV |
+| Integrator 2 leak a cycle | 0.99962 | 0.99953 | 0.99961 |
+| Integrator 2 step left by the previous decision | -0.002 mV | -0.010 mV | -0.010 mV |
+| Integrator 2 output compression C3 (1/V^2), C5 (1/V^4) | +1.24e-04, -1.11e-04 | +7.05e-04, -6.07e-04 | -1.06e-03, +1.72e-03 |
+| Integrator 2 fitted window | +-0.784 V | +-0.824 V | +-0.963 V |
+| Integrator 2 output limits | -1.579 to +1.561 V | -1.514 to +1.505 V | -1.622 to +1.593 V |
+| Comparator threshold at integrator 2 | +0.00 mV | +0.00 mV | +0.00 mV |
+| Comparator misfits in the parameter run | 0 (0.00 per 256) | 1 (1.00 per 256) | 0 (0.00 per 256) |
+| Fit residual, integrator 1 and 2 | 18, 10 uV rms | 18, 32 uV rms | 14, 29 uV rms |
+| Sampling capacitor, integrator 1 and 2 | 250.6, 250.6 fF | 284.2, 284.2 fF | 219.2, 219.2 fF |
+| kT/C at the output a cycle, integrator 1 and 2 | 65.1, 256.3 uV rms | 58.8, 228.6 uV rms | 73.8, 293.3 uV rms |
+<!-- end of model parameter table -->
 
-The comparator threshold is known only to a few millivolts: the comparator decides in the first nanoseconds of P1, while integrator 2 still settles from its last step, and the run holds few decisions near zero. Referred to the input through both integrators it is negligible, but it decides where a model run first parts from a transistor run.
+The parameter run holds one decision or none within 4 mV of zero, so its decisions leave the comparator's threshold anywhere in a gap of several millivolts, and the one nearest zero is taken, 0.00 mV at every corner. The held-out runs below, with about fifteen decisions within 4 mV of zero, bear it out: at tt and ss_cold every decision fits it, and at ff_hot one decision of 1,024, at -1.09 mV, came out a one while another at -0.98 mV came out a zero. The comparator decides in the first nanoseconds of P1, while integrator 2 still settles from its last step, so decisions within about 1 mV of zero are not a clean function of the held output. Referred to the input through both integrators the threshold is negligible, but it decides where a model run first parts from a transistor run.
 
 ### Agreement with the transistors
 
@@ -135,21 +150,68 @@ model_agreement runs the modulator on transistors for 1,026 cycles from reset at
 
 The first decision after the release is made on integrator 2 within microvolts of zero, and it depends on the input. The agreement bench therefore starts its parameter run at its own DC input for 16 cycles and takes the first decision from there. With the first decision taken from the tone's start, the ss_cold runs started on the other decision and differed by two counts at both inputs (0.488 %, in a signoff sim run before 21227fa, doc/failures.md).
 
+### Held to the transistors on a tone
+
+model_fidelity holds the model to a transistor run that its fit never saw. The modulator's schematic runs for 1,030 cycles with a 0 dBFS tone at 1,250 Hz, the model makes one update from each recorded state, and each update is compared with the next recorded state over the last 1,024 cycles. The in-band error is that residual referred to the input and weighted by the decimator's sinc3 in the 5 kHz band, and the row fidelity_inband holds it to the model's own kT/C noise read the same way. The broadband residuals are the plain rms of each integrator's residual at its output. The fitted windows are those of the bench's own parameter run at the corner, and a swing beyond them means the run took the model where its fit did not reach.
+
+<!-- held-out table: written by tools/model_table.py from the run folders of a signoff run -->
+Figures from run: signoff sim of model and model_fidelity at each corner, working tree on 9dadb29 (build/model_CORNER, build/fid_CORNER).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| In-band error, referred to the input | 8.78 uV rms | 10.08 uV rms | 4.25 uV rms |
+| Model's kT/C noise, read the same way | 28.86 uV rms | 25.85 uV rms | 32.99 uV rms |
+| Error over kT/C noise | 0.304 | 0.390 | 0.129 |
+| In-band error of integrator 1 and 2 | 8.73, 0.12 uV rms | 9.88, 0.87 uV rms | 4.29, 0.12 uV rms |
+| Broadband residual, integrator 1 and 2 | 24.9, 10.6 uV rms | 18.8, 103.3 uV rms | 17.9, 10.8 uV rms |
+| Misfits per 256 decisions | 0.00 | 0.00 | 0.25 |
+| Largest swing of integrator 1 (fitted window) | 0.354 V (0.374 V) | 0.382 V (0.380 V) | 0.386 V (0.392 V) |
+| Largest swing of integrator 2 (fitted window) | 0.624 V (0.784 V) | 1.159 V (0.824 V) | 0.722 V (0.963 V) |
+| Outside a window | no | yes | no |
+<!-- end of held-out table -->
+
 ### SNDR
 
 The model's own figure is the SNDR of the decimator's 12-bit words in the 5 kHz band for a -3 dBFS tone at 1,000.37 Hz over 32,768 words (1,048,832 cycles), with kT/C noise. Over six phases of the tone that record moves by 0.16 dB at tt, 0.22 dB at ss_cold and 0.30 dB at ff_hot (`make sweep`), where one 4,096-cycle record moves by 2.5 to 4.5 dB. For the comparison with the transistors the model also runs the 4,096-cycle record of `make sndr` (the same tone, the same start, the bits sampled at the same edges) without noise.
 
-| Corner | Model, 12-bit words, 32,768 words | Model, 4,096-cycle record | Transistors, same record (make sndr) | Model, 4,096 cycles over six tone phases |
-|---|---|---|---|---|
-| tt | 67.83 dB | 67.28 dB | 69.85 dB | 67.28 to 71.78 dB |
-| ss_cold | 68.00 dB | 68.76 dB | 68.59 dB | 68.76 to 71.31 dB |
-| ff_hot | 67.58 dB | 70.95 dB | not run | 67.30 to 71.34 dB |
+<!-- sndr table: written by tools/sndr_table.py from the values of make sndr -->
+Figures from run: make sndr, working tree on 9dadb29. The transistor figures come from the modulator's schematic in ngspice, and the model's from the model in Icarus with its noise off and its parameters taken from that schematic at the corner.
+
+| Corner | Tone phase | SNDR, transistors | HD3, transistors | SNDR, model | HD3, model |
+|---|---|---|---|---|---|
+| tt | 0 deg | 69.85 dB | -77.3 dBc | 70.64 dB | -83.2 dBc |
+| tt | 90 deg | 67.22 dB | -73.3 dBc | 69.04 dB | -79.1 dBc |
+| ss_cold | 0 deg | 68.59 dB | -86.2 dBc | 69.63 dB | -80.3 dBc |
+| ss_cold | 90 deg | 70.05 dB | -86.7 dBc | 69.85 dB | -76.2 dBc |
+| ff_hot | 0 deg | 71.38 dB | -81.1 dBc | 69.08 dB | -80.4 dBc |
+| ff_hot | 90 deg | 69.01 dB | -75.0 dBc | 68.14 dB | -77.1 dBc |
+
+| Corner | SNDR, model minus transistors (mean) | HD3, model minus transistors (mean) |
+|---|---|---|
+| tt | +1.31 dB | -5.8 dB |
+| ss_cold | +0.42 dB | +8.2 dB |
+| ff_hot | -1.59 dB | -0.7 dB |
+<!-- end of sndr table -->
 
 On the same record the model lies 2.6 dB below the transistors at tt and 0.2 dB above them at ss_cold, inside the spread that a 4,096-cycle record has over the tone's phase. The transistor records are `make sndr` on 21227fa's modulator, which is the modulator of f249d79 unchanged. The long record carries the kT/C noise and the 12-bit rounding, which the bitstream records leave out.
 
 ![Spectrum of the model and the transistors](model_spectrum_tt.png)
 
 The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Harris window, the model's from its bench at tt in CI 6d6bf04 and the transistors' from sndr_modulator of `make sndr` on 21227fa (`make plots`).
+
+### Words for local field potentials
+
+With its lfp input high, the decimator gives 16-bit words at 2.5 kS/s, 256 clock cycles a word. The model bench records 8,192 of these words for a -3 dBFS tone at 99.79 Hz with the model's kT/C noise on, and reads the SNDR and the third harmonic in the band up to 625 Hz. Integrator 1's OTA noise is not shaped by the loop and the model does not carry it, so the SNR adds a .noise estimate of it from 0.5 to 625 Hz, input-referred, to the noise of the words as power. The SNR leaves the harmonics out and can therefore stand above the SNDR. The words come from the model with its parameters taken from the modulator's schematic, and the OTA noise from the OTA's schematic.
+
+<!-- LFP table: written by tools/model_table.py from the run folders of a signoff run -->
+Figures from run: signoff sim of model and model_fidelity at each corner, working tree on 9dadb29 (build/model_CORNER, build/fid_CORNER).
+
+| Corner | SNDR | HD3 | Noise of the words | Integrator 1 OTA noise | SNR |
+|---|---|---|---|---|---|
+| tt | 83.15 dB | -87.2 dBc | 10.77 uV rms | 7.23 uV rms | 83.70 dB |
+| ss_cold | 84.84 dB | -90.5 dBc | 9.68 uV rms | 7.75 uV rms | 84.09 dB |
+| ff_hot | 83.81 dB | -94.1 dBc | 12.18 uV rms | 6.99 uV rms | 83.01 dB |
+<!-- end of LFP table -->
 
 ### Amplitude sweep
 
@@ -165,18 +227,32 @@ A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at 
 
 ## Decimator
 
-The decimator filters BS with three integrators at 640 kHz and three combs at 20 kS/s in 16-bit registers, and rounds the result half up to a 12-bit offset-binary word, held at 4095 so that a run of 94 ones or more reads as positive full scale and never wraps to code 0. A word is round(4096 x density), so a density of one half reads 2048, and the specification's full scale (+-4 mV at the input) spans codes 410 to 3686. The README gives the pins, the coding and the timing. The group delay is 49.5 clock periods (77.3 us) from the sampling edge to the edge that sets valid, and the first three words after a release of rst_n are partial.
+The decimator filters BS with three integrators at 640 kHz and three combs at the word rate in 25-bit registers. With lfp low it decimates by 32 and rounds the result half up to a 12-bit offset-binary word, held at 4095 so that a run of 94 ones or more reads as positive full scale and never wraps to code 0. A word is round(4096 x density), so a density of one half reads 2048, and the specification's full scale (+-4 mV at the input) spans codes 410 to 3686. These words are bit for bit those of the 16-bit-register design before the LFP mode (9,373 words and a reset compared in Icarus on the working tree over 9dadb29). The README gives the coding and the timing.
 
-The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 6d6bf04, as in CI 38046c6):
+With lfp high the same filter decimates by 256 and gives 16-bit words for local field potentials, round(65536 x density) rounded half up and held at 65535, so mid-scale is 32768, full scale spans codes 6554 to 58982, and a run of 766 ones or more reads as positive full scale. In this band the front end's own noise, not the converter, sets the channel's resolution: the converter's noise in 0.5 to 625 Hz is about 13 uVrms at the modulator input (snr_lfp), 0.13 uVrms at the electrodes, against the front end's several uVrms.
 
-| Tone | Droop of the RTL | sinc3 alone |
+lfp passes through two flops, so it may change at any time. The new level reaches the mode register at the third rising edge that samples it. That edge restarts the filter and sets dout to the new mode's mid-scale, and valid then stays low until the first whole word, whose 94 or 766 bits all follow the restart. rst_n clears the mode register, so with lfp held high through a reset the filter enters the LFP mode by a restart at the third edge after the release. Edges are counted from the first rising edge after the release, or from the first edge that samples a change of lfp.
+
+| | lfp low | lfp high |
 |---|---|---|
-| 1 kHz | 0.107 dB | 0.107 dB |
-| 5 kHz | 2.735 dB | 2.734 dB |
+| Decimation, window | 32, 94 bits | 256, 766 bits |
+| Word | dout[11:0], held at 4095 | dout[15:0], held at 65535 |
+| Word rate | 20 kS/s | 2.5 kS/s |
+| Group delay, sampling edge to the edge that sets valid | 49.5 periods (77.3 us) | 385.5 periods (602.3 us) |
+| First valid word after lfp changes, first sampled at edge i | edge i + 130 (203 us) | edge i + 1026 (1.603 ms) |
+| First valid word after a release of rst_n | edge 31, partial | edge 1026, whole |
 
-In CI 6d6bf04 the bench compared 2,109 words with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset. The planted truncation slip makes 931 of the 2,109 words differ.
+The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (signoff sim of the decimator bench at tt on the working tree over 9dadb29):
 
-The stock OpenROAD flow on sky130hd routes the decimator in 665 cells (fill and taps left out) on a core of 16,819 um2, with no routing or antenna violation (CI 6d6bf04, as in CI 38046c6). With a 5 % derate, the worst setup slack is 8.35 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n, and the worst setup slack of BS is 674.7 ns. The worst hold slack is 0.21 ns at the fast corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
+| Tone | Mode | Droop of the RTL | sinc3 alone |
+|---|---|---|---|
+| 1 kHz | 12-bit | 0.107 dB | 0.107 dB |
+| 5 kHz | 12-bit | 2.735 dB | 2.734 dB |
+| 625 Hz | 16-bit | 2.736 dB | 2.736 dB |
+
+In that run the bench compared 2,109 12-bit words and 1,368 words of the LFP and mode-change cases with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset or a mode change. The planted truncation slip makes 931 of the 2,109 12-bit words and 699 of the 1,368 LFP words differ.
+
+The stock OpenROAD flow on sky130hd routes the decimator with both modes in 1,244 cells (fill and taps left out) on a core of 29,875 um2, with no routing or antenna violation. With a 5 % derate, the worst setup slack is 7.65 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n and lfp, and the worst hold slack is 0.17 ns at the fast corner, on the synchroniser's second flop (signoff sim of the flow bench on the working tree over 9dadb29). The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
 
 ## Figures at each corner
 
@@ -223,6 +299,29 @@ Figures from run: CI 6d6bf04, 2026-12-21.
 <!-- end of results table -->
 
 Noise is a .noise estimate of the front end with its switches static. ngspice's devices are silent in transient, so the modulator's kT/C noise is not in the density or chain figures. The model adds it, from the simulated sampling capacitors, in the sndr rows.
+
+## Channel SNR
+
+The channel's SNR from the electrodes to the 12-bit words adds the front end's noise and the converter's noise as powers:
+
+```
+SNR     = 20 log10( A / sqrt(vn_fe^2 + vn_conv^2) )
+vn_conv = (0.4 V / sqrt(2) x 10^(-3/20)) / 10^(SNDR/20) / 100
+```
+
+A is the tone at the electrodes, 2.83 mVrms at full scale (+-4 mV) and 2.00 mVrms at -3 dBFS. vn_fe is frontend_noise.vin_uvrms, the .noise estimate of the extracted front end from 10 Hz to 5 kHz, referred to the input. vn_conv is taken from the model's sndr_db for a -3 dBFS tone in the 5 kHz band, which carries the kT/C noise, the quantization and the 12-bit rounding, and is referred to the electrodes through the front end's gain of 100. The same vn_conv is used at full scale. The table is written by `tools/channel_snr.py` from the values of the named run.
+
+<!-- channel SNR table: written by tools/channel_snr.py from the values of a signoff run -->
+Figures from run: signoff sim of frontend_noise and model at each corner on 9dadb29 (build/misc), the figures of CI 6d6bf04.
+
+| Corner | Front-end noise | Converter SNDR, -3 dBFS | Converter at the electrodes | Total | SNR, full scale | SNR, -3 dBFS |
+|---|---|---|---|---|---|---|
+| tt | 6.357 uVrms | 67.83 dB | 0.813 uVrms | 6.409 uVrms | 52.90 dB | 49.90 dB |
+| ss_cold | 6.521 uVrms | 68.00 dB | 0.797 uVrms | 6.569 uVrms | 52.68 dB | 49.68 dB |
+| ff_hot | 6.250 uVrms | 67.58 dB | 0.837 uVrms | 6.306 uVrms | 53.04 dB | 50.04 dB |
+<!-- end of channel SNR table -->
+
+The front end's noise, not the converter, sets the channel's resolution, since the converter's 0.8 uVrms costs less than 0.1 dB of SNR.
 
 ## Bitstream spectrum
 

@@ -89,6 +89,12 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **First decision taken from the wrong run.** With the reset states and first decision taken from the parameter run's tone, model_agreement at ss_cold started on a zero where the transistors started on a one, at both inputs, and the counts differed by two (0.488 % against 0.5 %). The first strobe sees integrator 2 within microvolts of zero, so the decision depends on the input. The agreement bench now starts its parameter run at its own DC input for 16 cycles, and every point differs by one count or none. Run: model_agreement at every corner through signoff sim, before and after.
 - **Parameters depend on signoff's ngspice settings.** The same deck run by hand and through signoff gave different decisions from cycle 1, because signoff's .spiceinit sets ngbehavior=hsa and numdgt=10. The model's decks run only inside signoff's benches, so parameters and transistor runs share those settings. Run: the parameter deck at tt by hand and through signoff sim.
 
+- **Threshold in the middle of a wide gap.** The parameter run holds few decisions within a few millivolts of zero, so the middle of its widest gap put the threshold at +3.08 mV at tt. On the held-out 0 dBFS tone the circuit decided a one at integrator 2 outputs of +0.14 to +2.6 mV, and the model's threshold got 7 of 1,024 decisions wrong, beyond the 1 in 256 allowed. The parameter run held a single decision within 4 mV of zero at tt and none at ss_cold, where the held-out run held about fifteen. Of the thresholds that leave the fewest misfits, the one nearest zero is now taken, at most 10 uV inside its gap. A first version stood a quarter of the gap inside and still put the threshold at 1.08 to 1.39 mV at tt. A comparator that sees integrator 2 before its last step settles was tried too, with that share read 0.5 ns after the falling edge: it was 0.3 % at tt, but at ff_hot the latch's kickback had already moved integrator 2 by millivolts at that instant, and the model then got five decisions wrong in 1,024 at ff_hot against one without it, so it was left out. Runs: model_fidelity at each corner through signoff sim, with each version.
+- **Overload cycles narrowed integrator 2's window.** At ss_cold the fit held integrator 2 only to 0.64 V, because the first cycle of the +0.8 V overload stepped integrator 2 by 0.68 V with integrator 1 at 0.44 V, and it slewed there. No in-range signal takes such a step, so the overload now gives only the limits, and the fit takes the tone and DC cycles. Run: model_fidelity at ss_cold, and the parameter run's cycles read by hand.
+- **Integrator 2 compresses beyond about 1 V at ss_cold.** The held-out tone's start from reset takes integrator 2 to 1.16 V at ss_cold, while the parameter run reaches 0.8 to 1.06 V and the fit holds to about 1 V. Beyond that its output compresses hard and saturates at about 1.48 V, which no fifth-order term follows to the kT/C step. Three parameter runs were tried to widen the window (steps from rest to +-0.4 V, DC at +-0.43 V, steps to +-0.42 V), and the loop's own chaos left each with a different reach, from 0.8 V to a deep saturation. The held-out run therefore marks its swing as outside the window at ss_cold. Integrator 2's residual enters the band through a first difference, and its in-band share there was 1.4 uV against 26 uV of kT/C noise. Runs: three 256- to 273-cycle parameter runs at ss_cold, tt and ff_hot by hand, and model_fidelity at ss_cold.
+- **The held-out fault first broke the fit.** A starved integrator 2 with its bias mirror at a fifth or at 0.3 of its width followed no difference equation (20 to 24 mV of residual), so the model's bench stopped with an error, which is no catch. At half the width the fit holds over 0.29 V, and model_fidelity at tt read an in-band ratio of 5.46, 4 misfits per 256 and a swing outside the window, while modulator_density at tt and +0.5 read 0.049 %, as without the slip. Runs: model_fidelity at tt on patched copies, and modulator_density at tt on the half-width copy.
+- **LFP record one word short.** The decimator holds valid low until its first whole LFP word, at edge 1,026 after the release, so a record sized for partial words from the start ended one word short and the bench failed. The record now runs four words longer than it keeps. Run: model at tt.
+
 ## Simulation cost
 
 - **Modulator runs at twice their budget.** A 64-cycle profile of modulator_density at ss_cold (ngspice `rusage`) took 0.46 CPU s a cycle, about 8 minutes for the 1,024-cycle run against 4. It had 193 timepoints a cycle at 3.5 iterations each, and 72 % of the time went into loading the 207 transistors. Of the points, 77 sat in the 16 ns after the falling edge, where thirteen strobe breakpoints each restart the step at a tenth of their spacing, and 65 were held by the 20 ns step limit in the quiet half periods. Seven breakpoints (0.5 ns apart up to 2 ns, then 3, 4 and 6 ns) and a 40 ns step limit take about 20 % of the iterations away, and trtol=10 about 12 % more, with the same integrator swings within 1 %. The bitstreams of the 64 cycles differ in 2 to 8 decisions from the old settings, as any change of step does in a loop that feeds back its own decisions. With trtol=10 the crossed run at ff, 1.62 V, 70 C and dc_input 0.5 gave one BS transition at a rising CLK edge: the solution took steps of 0.38 and 0.62 ns across the strobe's fall, RESETB rose while the strobe still read high, and the SR latch flipped. The old settings had no such edge in the same 24 runs. trtol is back at its default, and the breakpoints and the step limit stay. Runs: 64-cycle profiles of modulator_density at tt and ss_cold with seven sets of options, and make crossed.
