@@ -85,6 +85,7 @@ results:
 	$(PYTHON) tools/results_table.py --run "$(RUN)"
 	$(PYTHON) tools/cost_table.py
 	$(PYTHON) tools/model_table.py --run "$(RUN)"
+	$(PYTHON) tools/channel_snr.py --values build/signoff/channel/spec/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -121,9 +121,9 @@ def _figures(signal, frequency, sample_rate, band):
 
 # RECORD
 
-def tone_samples(edges, amplitude, frequency):
-    """Input in units of the reference at each sampling edge, for a sine that starts at time zero."""
-    return [amplitude / REFERENCE_V * math.sin(2 * math.pi * frequency * edge) for edge in edges]
+def tone_samples(edges, amplitude, frequency, phase=0.0):
+    """Input in units of the reference at each sampling edge, for a sine of that phase at time zero."""
+    return [amplitude / REFERENCE_V * math.sin(2 * math.pi * frequency * edge + phase) for edge in edges]
 
 
 def sampling_edges(times, clk, vdd, after):
@@ -141,6 +141,7 @@ def main(arguments=None):
     parser.add_argument("--cycles", type=int, default=4096)
     parser.add_argument("--freq", type=float, required=True, help="tone frequency, Hz")
     parser.add_argument("--amplitude", type=float, required=True, help="differential amplitude at the modulator input, V")
+    parser.add_argument("--phase-deg", type=float, default=0.0, help="tone phase at time zero, degrees")
     parser.add_argument("--reset", type=float, required=True, help="time of the reset release, s")
     parser.add_argument("--decision", help="wrdata file of STROBE, SETB and RESETB, for decision_ns")
     parser.add_argument("--clock", type=float, default=640e3)
@@ -155,7 +156,7 @@ def main(arguments=None):
         edges = sampling_edges(times, clk, vdd, options.reset)
         if len(edges) < options.cycles:
             raise MeasurementError(f"only {len(edges)} rising CLK edges after the reset release")
-        ideal_bits = ideal_loop(tone_samples(edges, options.amplitude, options.freq))
+        ideal_bits = ideal_loop(tone_samples(edges, options.amplitude, options.freq, math.radians(options.phase_deg)))
         ideal = spectrum_figures(ideal_bits[-options.cycles:], options.freq, options.clock)
 
         late = bitstream.late_edges(times, clk, bs, vdd, options.cycles)

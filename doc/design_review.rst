@@ -228,25 +228,33 @@ what was done, and the row or run that now covers it.
        the next recorded state, and the threshold's decisions on the recorded
        integrator 2
      - ``fidelity_inband`` and ``fidelity_misfits`` on ``model_fidelity`` at
-       every corner, and the planted slip ``integrator2_starved``
+       every corner, and the planted slip ``integrator2_starved`` (integrator
+       2's bias mirror at half width), which moves modulator_density at tt and
+       +0.5 not at all (0.049 %) and is caught through ``fidelity_inband``:
+       the starved OTA slews, integrator 2's fit holds only over 0.18 to
+       0.29 V, and the one-step residual on the held-out tone reads 5.3 times
+       the kT/C noise in the band at tt and 5.6 times at ss_cold (0.16 at
+       ff_hot, where its misfits, 2.25 per 256, show it instead)
    * - The fit left out the cycles that show compression and extended a
        straight line to the rails; the parameter run took integrator 2 only to
        0.42 V where a 0 dBFS tone takes it to 1.05 to 1.19 V
      - serious
-     - The parameter run adds DC at 1.05 of full scale each way, the fit
-       carries each integrator's output compression (C3, C5), its input's
-       cubic term and the input gain's change when a decision repeats, and it
-       holds over a window that it prints; the overload's slewing first cycles
-       give the limits only
+     - The parameter run adds DC at 1.05 and a push at 1.5 of full scale
+       each way, the fit carries each integrator's output compression (C3,
+       C5), its input's cubic term and the input gain's change when a decision
+       repeats, and it holds over a window that it prints; integrator 2's fit
+       ends before the push, where it slews, and the overload gives the limits
+       only
      - ``window1_v`` and ``window2_v`` of the model benches, ``outside_window``
        of ``model_fidelity``, and the windows beside each swing in
        ``doc/model_sweep.md``
    * - A fit 75 times poorer than the kT/C step was accepted in silence
      - serious
-     - Each integrator's fit must hold to the kT/C noise at its input, or the
-       bench fails
-     - ``tests/test_model.py`` (a noisy run fails); ``fit1_uv`` and
-       ``fit2_uv`` printed at every corner
+     - Each integrator's fit must hold to the kT/C noise at its input; where
+       no output range holds to it, the ratio of the residual to that noise
+       fails a row
+     - ``fit_residual`` on ``model`` at every corner; ``tests/test_model.py``
+       (a noisy run reads a ratio above one)
    * - The comparator threshold could not be wrong: the middle of the widest
        gap was taken whatever the misfits, and they were only printed
      - serious

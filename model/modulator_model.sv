@@ -54,7 +54,7 @@ module modulator_model #(
     // OUTPUT COMPRESSION
     // Each integrator's charge, in volts at its output, is q = y + C3 y^3 + C5 y^5: the output falls
     // short of the charge as the OTA's gain drops at large swing. The output is found from the charge
-    // by Newton steps, which converge in two or three for the fitted coefficients.
+    // by Newton steps from its series inverse, which converge in one or two for the fitted coefficients.
     function automatic real charge(input real output_v, input real cube, input real fifth);
         real square;
         square = output_v * output_v;
@@ -63,7 +63,8 @@ module modulator_model #(
 
     function automatic real output_of(input real charge_v, input real cube, input real fifth);
         real value, square, change;
-        value = charge_v;
+        square = charge_v * charge_v;
+        value = charge_v * (1.0 - square * (cube + (fifth - 3.0 * cube * cube) * square));    // series inverse
         for (int step = 0; step < 8; step++) begin
             square = value * value;
             change = (charge(value, cube, fifth) - charge_v) / (1.0 + square * (3.0 * cube + 5.0 * fifth * square));
@@ -73,26 +74,30 @@ module modulator_model #(
         output_of = value;
     endfunction
 
-    // ONE CYCLE OF EACH INTEGRATOR
+    // ONE CYCLE OF AN INTEGRATOR
     // decision is this cycle's, earlier the sign of the one before (0 where there was none)
-    function automatic real next1(input real state, input real vin_v, input logic decision, input real earlier,
-                                  input real noise_v);
+    function automatic real integrate(input real state, input real source, input logic decision, input real earlier,
+                                      input real noise_v, input real leak, input real gain, input real repeat_gain,
+                                      input real cubic, input real one, input real zero, input real settle,
+                                      input real cube, input real fifth, input real low, input real high);
         real sign, moved;
         sign = decision ? 1.0 : -1.0;
-        moved = charge(state, COMPRESS1_3, COMPRESS1_5) - (1.0 - LEAK1) * state
-              + (GAIN1 + REPEAT1 * sign * earlier + CUBIC1 * vin_v * vin_v) * vin_v
-              + (decision ? DAC1_ONE : DAC1_ZERO) + SETTLE1 * earlier + noise_v;
-        next1 = limit(output_of(moved, COMPRESS1_3, COMPRESS1_5), LOW1, HIGH1);
+        moved = charge(state, cube, fifth) - (1.0 - leak) * state
+              + (gain + repeat_gain * sign * earlier + cubic * source * source) * source
+              + (decision ? one : zero) + settle * earlier + noise_v;
+        integrate = limit(output_of(moved, cube, fifth), low, high);
+    endfunction
+
+    function automatic real next1(input real state, input real vin_v, input logic decision, input real earlier,
+                                  input real noise_v);
+        next1 = integrate(state, vin_v, decision, earlier, noise_v, LEAK1, GAIN1, REPEAT1, CUBIC1, DAC1_ONE,
+                          DAC1_ZERO, SETTLE1, COMPRESS1_3, COMPRESS1_5, LOW1, HIGH1);
     endfunction
 
     function automatic real next2(input real state, input real from_first, input logic decision, input real earlier,
                                   input real noise_v);
-        real sign, moved;
-        sign = decision ? 1.0 : -1.0;
-        moved = charge(state, COMPRESS2_3, COMPRESS2_5) - (1.0 - LEAK2) * state
-              + (GAIN2 + REPEAT2 * sign * earlier + CUBIC2 * from_first * from_first) * from_first
-              + (decision ? DAC2_ONE : DAC2_ZERO) + SETTLE2 * earlier + noise_v;
-        next2 = limit(output_of(moved, COMPRESS2_3, COMPRESS2_5), LOW2, HIGH2);
+        next2 = integrate(state, from_first, decision, earlier, noise_v, LEAK2, GAIN2, REPEAT2, CUBIC2, DAC2_ONE,
+                          DAC2_ZERO, SETTLE2, COMPRESS2_3, COMPRESS2_5, LOW2, HIGH2);
     endfunction
 
     function automatic logic decide(input real state);

@@ -9,20 +9,24 @@ import transistor
 from transistor import MeasurementError
 
 BOLTZMANN = 1.380649e-23
-EXTRACTION_CYCLES = 257             # 256 decisions after the first, for misfits per 256
+EXTRACTION_CYCLES = 273
 EXTRACTION_AMPLITUDE_V = 0.2832     # -3 dBFS, differential
 EXTRACTION_PERIOD_CYCLES = 48       # 13.3 kHz
 START_CYCLES = 16                   # at the input of the run that the model is to follow
 TONE_END = 112                      # two periods after the start
-# DC at 1.05 of full scale drives integrator 2 beyond a 0 dBFS tone's peak, into its compression,
-# and twice full scale each way then drives both outputs into their limits
+# DC at 1.05 of full scale drives integrator 2 as far as a 0 dBFS tone usually goes, and at some
+# corners into its compression. A push at 1.5 of full scale each way then takes integrator 1 beyond a
+# 0 dBFS tone's peak, and twice full scale each way drives both outputs into their limits.
 DC_V = 0.42
 DC_CYCLES = 48
+PUSH_V = 0.6
+PUSH_CYCLES = 8
 OVERLOAD_V = 0.8
-OVERLOAD_CYCLES = 48
-# The overload's first cycles step integrator 2 by more than a full-scale signal ever does, and it
-# slews there, so the overload sets only the limits and stays out of the fit
-FITTED_ROWS = (TONE_END + 2 * DC_CYCLES + 1,) * 2
+OVERLOAD_CYCLES = 49
+# Integrator 2 steps through the push and the overload by more than any in-range signal takes it, and
+# slews there, so its fit ends with the DC; integrator 1's fit takes the push, and the overload sets
+# only the limits
+FITTED_ROWS = (TONE_END + 2 * DC_CYCLES + 2 * PUSH_CYCLES + 1, TONE_END + 2 * DC_CYCLES + 1)
 THRESHOLD_STEP_V = 10e-6           # a threshold at a gap's edge stands this far inside it
 LINEAR_QUANTILES = numpy.linspace(1.0, 0.3, 36)    # output ranges tried for the fit, widest first
 COEFFICIENTS = ["LEAK", "GAIN", "REPEAT", "CUBIC", "DAC{}_ONE", "DAC{}_ZERO", "SETTLE", "COMPRESS{}_3", "COMPRESS{}_5"]
@@ -36,27 +40,26 @@ NAMES = ["LEAK1", "GAIN1", "REPEAT1", "CUBIC1", "DAC1_ONE", "DAC1_ZERO", "SETTLE
 # EXTRACTION RUN
 
 def extraction_input(start=None, cycles=EXTRACTION_CYCLES):
-    """A -3 dBFS sine through the integrators' range, DC beyond full scale each way, then an overload.
+    """A -3 dBFS sine through the integrators' range, DC and then a push beyond full scale each way,
+    and an overload.
 
     With a start level, the run begins at that DC input, so that its reset release is the one that a
     run at that input sees.
     """
     if cycles != EXTRACTION_CYCLES:
         raise MeasurementError(f"the parameter run is {EXTRACTION_CYCLES} cycles, not {cycles}")
+    segments = [(DC_V, DC_CYCLES), (-DC_V, DC_CYCLES), (PUSH_V, PUSH_CYCLES), (-PUSH_V, PUSH_CYCLES),
+                (OVERLOAD_V, OVERLOAD_CYCLES - OVERLOAD_CYCLES // 2), (-OVERLOAD_V, OVERLOAD_CYCLES // 2 + 1)]
     values = []
-    for index in range(cycles + 1):
+    for index in range(TONE_END):
         if start is not None and index < START_CYCLES:
             values.append(start)
-        elif index < TONE_END:
-            values.append(EXTRACTION_AMPLITUDE_V * math.sin(2 * math.pi * index / EXTRACTION_PERIOD_CYCLES))
-        elif index < TONE_END + DC_CYCLES:
-            values.append(DC_V)
-        elif index < TONE_END + 2 * DC_CYCLES:
-            values.append(-DC_V)
-        elif index < cycles - OVERLOAD_CYCLES // 2:
-            values.append(OVERLOAD_V)
         else:
-            values.append(-OVERLOAD_V)
+            values.append(EXTRACTION_AMPLITUDE_V * math.sin(2 * math.pi * index / EXTRACTION_PERIOD_CYCLES))
+    for level, count in segments:
+        values.extend([level] * count)
+    if len(values) != cycles + 1:
+        raise MeasurementError(f"the parameter run's input holds {len(values)} values for {cycles} cycles")
     return values
 
 
@@ -91,8 +94,11 @@ def design_rows(rows, which):
 def linear_fit(design, target, magnitude, goal):
     """Fit on the cycles whose outputs stay below a level, at the widest level at which the residual,
     divided by the fitted input gain, is within goal (the kT/C noise at the integrator's input).
+    Where no level holds to it, the level that comes nearest is taken, and its ratio to the goal,
+    above one, is reported for a row to judge.
 
-    Returns the coefficients, the rms residual and the mask of the cycles used.
+    Returns the coefficients, the rms residual, the mask of the cycles used and the referred
+    residual over the goal.
     """
     best = None
     for level in sorted(set(numpy.quantile(magnitude, LINEAR_QUANTILES)), reverse=True):
@@ -103,12 +109,12 @@ def linear_fit(design, target, magnitude, goal):
         residual = float(numpy.sqrt(numpy.mean((target[kept] - design[kept] @ coefficients) ** 2)))
         referred = residual / abs(coefficients[1]) if coefficients[1] != 0 else math.inf
         if referred <= goal:
-            return coefficients, residual, kept
-        if best is None or referred < best:
-            best = referred
-    found = "no fit" if best is None else f"{best * 1e6:.1f} uV at best"
-    raise MeasurementError(f"the difference equations do not hold to the kT/C noise of {goal * 1e6:.1f} uV at the "
-                           f"integrator's input: {found}")
+            return coefficients, residual, kept, referred / goal
+        if best is None or referred < best[3]:
+            best = (coefficients, residual, kept, referred)
+    if best is None or not math.isfinite(best[3]):
+        raise MeasurementError("the difference equations cannot be fitted: too few cycles or no input gain")
+    return best[0], best[1], best[2], best[3] / goal
 
 
 def monotonic(cube, fifth, limit):
@@ -119,7 +125,7 @@ def monotonic(cube, fifth, limit):
 
 def fit_integrators(rows, ktc_input, fitted=(None, None)):
     """Coefficients of both integrators, fitted over the widest output range over which each holds to
-    the kT/C noise at its input (ktc_input, a pair in V rms).
+    the kT/C noise at its input (ktc_input, a pair in V rms), with the ratio of the residual to it.
 
     Each integrator is fitted on the first rows of the run that fitted gives it (all where None), and
     the whole run serves for the limits. Cycles left out of the fit are those in which an output went
@@ -134,19 +140,26 @@ def fit_integrators(rows, ktc_input, fitted=(None, None)):
     result = {}
     for which in (1, 2):
         design, target, magnitude = design_rows(rows[:counts[which - 1]], which)
-        coefficients, residual, kept = linear_fit(design, target, magnitude, ktc_input[which - 1])
-        for name, value in zip(COEFFICIENTS, coefficients):
-            key = name.format(which) if "{}" in name else f"{name}{which}"
-            result[key] = float(value)
+        coefficients, residual, kept, ratio = linear_fit(design, target, magnitude, ktc_input[which - 1])
         outputs = [row[f"y{which}"] for row in rows]
         window = float(magnitude[kept].max())
         high = max(outputs) if max(outputs) > window else 2 * vdd
         low = min(outputs) if min(outputs) < -window else -2 * vdd
-        # A differential output cannot pass the supply, whatever limit an unclipped side was given
-        if not monotonic(result[f"COMPRESS{which}_3"], result[f"COMPRESS{which}_5"], min(max(high, -low), vdd)):
-            raise MeasurementError(f"integrator {which}'s fitted compression turns over inside its limits")
-        result.update({f"RESIDUAL{which}": residual, f"CLIPPED{which}": int(len(kept) - kept.sum()),
-                       f"WINDOW{which}": window, f"HIGH{which}": high, f"LOW{which}": low})
+
+        # A compression that turns over inside the limits leaves an output with two charges, so the
+        # integrator is fitted again without it, and the ratio then tells how far the fit is off. A
+        # differential output cannot pass the supply, whatever limit an unclipped side was given.
+        dropped = not monotonic(coefficients[-2], coefficients[-1], min(max(high, -low), vdd))
+        if dropped:
+            linear, residual, kept, ratio = linear_fit(design[:, :-2], target, magnitude, ktc_input[which - 1])
+            coefficients = list(linear) + [0.0, 0.0]
+            window = float(magnitude[kept].max())
+        for name, value in zip(COEFFICIENTS, coefficients):
+            key = name.format(which) if "{}" in name else f"{name}{which}"
+            result[key] = float(value)
+        result.update({f"RESIDUAL{which}": residual, f"FIT_RATIO{which}": ratio, f"CLIPPED{which}": int(len(kept) - kept.sum()),
+                       f"WINDOW{which}": window, f"HIGH{which}": high, f"LOW{which}": low,
+                       f"COMPRESSION_DROPPED{which}": int(dropped)})
     return result
 
 
@@ -282,8 +295,10 @@ def extract(folder, start=None):
     states = transistor.run(folder, "extraction", extraction_input(start), EXTRACTION_CYCLES)
     rows = transistor.read_states(states, EXTRACTION_CYCLES)
     values = fit_integrators(rows, ktc_input, FITTED_ROWS)
-    values["THRESHOLD"], values["MISFITS"] = threshold(rows)
-    values["DECISIONS"] = len(rows) - 1
+    # Integrator 2 slews through the push and the overload, and the comparator then strobes on an
+    # output still on its way, so only the decisions of its fitted cycles place the threshold
+    values["THRESHOLD"], values["MISFITS"] = threshold(rows[:FITTED_ROWS[1]])
+    values["DECISIONS"] = FITTED_ROWS[1] - 1
     values["RESET1"], values["RESET2"], values["FIRST_BIT"] = rows[0]["y1"], rows[0]["y2"], rows[0]["bit"]
     for prefix, capacitance, noise in zip("12", capacitances, ktc_input):
         values[f"CS{prefix}"] = capacitance
@@ -340,6 +355,11 @@ def print_figures(values):
     print(f"comparator_misfits_per_256 = {values['MISFITS'] * 256 / values['DECISIONS']:.3f}")
     print(f"fit1_uv = {values['RESIDUAL1'] * 1e6:.2f}")
     print(f"fit2_uv = {values['RESIDUAL2'] * 1e6:.2f}")
+    print(f"compression_dropped1 = {values['COMPRESSION_DROPPED1']}")
+    print(f"compression_dropped2 = {values['COMPRESSION_DROPPED2']}")
+    print(f"fit1_ratio = {values['FIT_RATIO1']:.4f}")
+    print(f"fit2_ratio = {values['FIT_RATIO2']:.4f}")
+    print(f"fit_ratio = {max(values['FIT_RATIO1'], values['FIT_RATIO2']):.4f}")
     print(f"cs1_ff = {values['CS1'] * 1e15:.3f}")
     print(f"cs2_ff = {values['CS2'] * 1e15:.3f}")
     print(f"ktc1_uv = {values['NOISE1'] * 1e6:.2f}")

@@ -148,10 +148,27 @@ def test_fit_of_a_short_or_noisy_run_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(MeasurementError):
         parameters.fit_integrators(loop_rows(KNOWN, tone(10)), KTC_INPUT)
-    # 60 uV rms on the outputs is about 340 uV at integrator 1's input, beyond its kT/C noise
-    with pytest.raises(MeasurementError):
-        parameters.fit_integrators(loop_rows(KNOWN, drive(), noise=60e-6), KTC_INPUT)
-    assert parameters.fit_integrators(loop_rows(KNOWN, drive(), noise=20e-6), KTC_INPUT)["RESIDUAL1"] < 40e-6
+    # 60 uV rms on the outputs is about 340 uV at integrator 1's input, beyond its kT/C noise, which
+    # the ratio tells; 20 uV is within it
+    noisy = parameters.fit_integrators(loop_rows(KNOWN, drive(), noise=60e-6), KTC_INPUT)
+    assert noisy["FIT_RATIO1"] > 1.0
+    quiet = parameters.fit_integrators(loop_rows(KNOWN, drive(), noise=20e-6), KTC_INPUT)
+    assert quiet["RESIDUAL1"] < 40e-6 and quiet["FIT_RATIO1"] <= 1.0 and quiet["FIT_RATIO2"] <= 1.0
+
+
+def test_compression_that_turns_over_is_dropped(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    rows = loop_rows(KNOWN, drive(), noise=5e-6)
+    kept = parameters.fit_integrators(rows, KTC_INPUT)
+    assert kept["COMPRESSION_DROPPED2"] == 0 and kept["COMPRESS2_3"] != 0.0
+    # a compression taken as turning over is refitted without it, and the rest still comes out
+    monkeypatch.setattr(parameters, "monotonic", lambda cube, fifth, limit: False)
+    dropped = parameters.fit_integrators(rows, KTC_INPUT)
+    for which in "12":
+        assert dropped["COMPRESSION_DROPPED" + which] == 1
+        assert dropped[f"COMPRESS{which}_3"] == 0.0 and dropped[f"COMPRESS{which}_5"] == 0.0
+    assert dropped["GAIN1"] == pytest.approx(KNOWN["GAIN1"], abs=1e-4)
+    assert dropped["FIT_RATIO2"] >= kept["FIT_RATIO2"]
 
 
 def test_compression_that_turns_over_is_found():
@@ -165,6 +182,8 @@ def test_extraction_input_reaches_beyond_full_scale():
     assert len(values) == parameters.EXTRACTION_CYCLES + 1
     assert max(values) == pytest.approx(0.8) and min(values) == pytest.approx(-0.8)
     assert values.count(0.42) == 48 and values.count(-0.42) == 48
+    assert values.count(0.6) == 8 and values.count(-0.6) == 8
+    assert parameters.FITTED_ROWS[0] > parameters.FITTED_ROWS[1]
     assert parameters.extraction_input(start=0.12)[:16] == [0.12] * 16
     with pytest.raises(MeasurementError):
         parameters.extraction_input(cycles=192)

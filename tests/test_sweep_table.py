@@ -70,8 +70,18 @@ def test_table_gives_each_swing_with_its_window(tmp_path):
 
 def test_text_names_the_points_outside_the_windows(tmp_path):
     text = table(tmp_path, all_records())
-    assert "Outside the windows lie the tones at 0 dBFS (tt, ss_cold) and the DC inputs of -1.2 (every corner)." in text
-    assert text.index("Outside the windows") < text.index("### Tones")
+    assert ("Tones leave the windows at 0 dBFS (tt, ss_cold). "
+            "DC inputs leave the windows at -1.2 of full scale (every corner).") in text
+    assert text.index("Tones leave the windows") < text.index("### Tones")
+
+
+def test_levels_outside_at_the_same_corners_are_named_together(tmp_path):
+    records = all_records()
+    for content in records.values():
+        content["dc"].append(dc(1.2, (0.5, 1.6), (content["window1_v"], content["window2_v"])))
+    records["tt"]["dc"][1] = dc(1.0, (0.4, 1.01), WINDOWS["tt"])
+    text = table(tmp_path, records)
+    assert "DC inputs leave the windows at -1.2 and +1.2 of full scale (every corner) and at +1.0 of full scale (tt)." in text
 
 
 def test_text_says_when_every_point_is_inside(tmp_path):
@@ -81,8 +91,9 @@ def test_text_says_when_every_point_is_inside(tmp_path):
         for point in content["tones"] + content["dc"]:
             point["outside_window"] = False
     text = table(tmp_path, records)
-    assert "Every tone and DC input keeps both outputs inside their windows at every corner." in text
-    assert "Outside the windows lie" not in text
+    assert ("Every tone keeps both outputs inside their windows at every corner. "
+            "Every DC input keeps both outputs inside their windows at every corner.") in text
+    assert "leave the windows" not in text
 
 
 @pytest.mark.parametrize("phases", [(67.5, 67.9), (67.9, 67.5)])

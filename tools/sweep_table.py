@@ -113,20 +113,22 @@ def swing_cell(record, point):
             f"({record['window1_v']:.3f} / {record['window2_v']:.3f})")
 
 
-def outside_sentence(records):
-    groups = []
-    for name, key, label, unit, form in (("tones", "level_dbfs", "the tones at", " dBFS", "{}"),
-                                         ("dc", "level", "the DC inputs of", "", "{:+.1f}")):
-        points = []
+def outside_sentences(records):
+    """Which levels take an output beyond its window, with levels of the same corners named together."""
+    sentences = []
+    for name, key, single, plural, unit, form in (("tones", "level_dbfs", "tone", "Tones", " dBFS", "{}"),
+                                                  ("dc", "level", "DC input", "DC inputs", " of full scale", "{:+.1f}")):
+        groups = {}
         for level, row in aligned(records, name, key):
             corners = corners_with(row, "outside_window")
             if corners:
-                points.append(f"{form.format(level)}{unit} ({corner_list(corners)})")
-        if points:
-            groups.append(f"{label} {joined(points)}")
-    if not groups:
-        return "Every tone and DC input keeps both outputs inside their windows at every corner."
-    return f"Outside the windows lie {joined(groups)}."
+                groups.setdefault(tuple(corners), []).append(form.format(level))
+        if not groups:
+            sentences.append(f"Every {single} keeps both outputs inside their windows at every corner.")
+            continue
+        parts = [f"at {joined(levels)}{unit} ({corner_list(list(corners))})" for corners, levels in groups.items()]
+        sentences.append(f"{plural} leave the windows {joined(parts)}.")
+    return " ".join(sentences)
 
 
 def markdown(records, run):
@@ -136,7 +138,7 @@ def markdown(records, run):
              "record. The window in brackets after it is the range of that output over which the integrator's "
              "equation was fitted in the corner's parameter run, and the model is trusted only inside it. A point "
              "lies outside the fitted range when either swing exceeds its own window.", "",
-             outside_sentence(records), ""]
+             outside_sentences(records), ""]
     words = records[CORNERS[0]]["record_words"]
     swing_heads = " | ".join(f"Swing 1 / 2 (window) {corner} (V)" for corner in CORNERS)
     lines += [f"### Tones, -3 dBFS to 0 dBFS and below ({words:,} words a record)", "",
@@ -167,16 +169,16 @@ def markdown(records, run):
 
 def plot(records, output, run):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    outside = [], []
+    outside_levels, outside_sndr = [], []
     for corner in CORNERS:
         tones = records[corner]["tones"]
         axes.plot([point["level_dbfs"] for point in tones], [point["sndr_db"] for point in tones], marker=".", label=corner)
         for point in tones:
             if point["outside_window"]:
-                outside[0].append(point["level_dbfs"])
-                outside[1].append(point["sndr_db"])
-    if outside[0]:
-        axes.scatter(outside[0], outside[1], s=60, facecolors="none", edgecolors="black", linewidths=0.8,
+                outside_levels.append(point["level_dbfs"])
+                outside_sndr.append(point["sndr_db"])
+    if outside_levels:
+        axes.scatter(outside_levels, outside_sndr, s=60, facecolors="none", edgecolors="black", linewidths=0.8,
                      label="outside the fitted window", zorder=3)
     axes.axhline(60, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input (dBFS)")

@@ -65,11 +65,11 @@ make model    # the model bench at one corner (CORNER=tt), into build/model
 make sweep RUN="..."  # the model's amplitude sweep at each corner, into doc/model_sweep.md
 ```
 
-`make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr` records the transistor SNDR of the modulator alone and of the whole channel (4,096 cycles at tt and ss_cold, not run in CI), and `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
+`make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr RUN="..."` records the transistor SNDR of the modulator alone for 4,096 cycles at tt, ss_cold and ff_hot, each at tone phases of 0 and 90 degrees, runs the model on each same record with its noise off (`make sndr_model` alone reruns that side), and writes the side-by-side table of the datasheet; it is not run in CI. `make sndr_chain` records the whole channel at tt and ss_cold. `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`, and for the decimator and the model Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
-Four planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/integrator_ci_half.patch` draws integrator 1's Ci at half size in `spice/modulator.spice`, and the model's sndr row must fail (44.96 to 45.14 dB in CI 6d6bf04, where the model read integrator 1's gain as 0.50). `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (931 of 2,109 words differ). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and `make model`, the drawn layout and runs of frontend_highpass and frontend_noise at tt in build/plots_runs.
+Five planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/integrator_ci_half.patch` draws integrator 1's Ci at half size in `spice/modulator.spice`, and the model's sndr row must fail (44.96 to 45.14 dB in CI 6d6bf04, where the model read integrator 1's gain as 0.50). `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (931 of 2,109 words differ). `tests/faults/integrator2_starved.patch` draws integrator 2's bias mirror at half its width, so that its OTA slews through a full-scale tone's larger steps while the DC density stays where it was, and fidelity_inband must fail. The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and `make model`, the drawn layout and runs of frontend_highpass and frontend_noise at tt in build/plots_runs.
 
 ## Model
 
@@ -85,18 +85,18 @@ d[k]        = y2[k] > THRESHOLD,   s[k] = 2 d[k] - 1
 
 Here u is the differential input in volts at the end of P1, y1 and y2 are the differential outputs at the end of P1, DAC1 and DAC2 take one value for a one and another for a zero, and each output is held between its limits. REPEAT is the change of input gain when the decision repeats, and CUBIC is the input's third-order term. `model/model_tb.sv` drives the model with a DC level or a tone from a reset release eight cycles in, as the transistor benches do, and feeds BS to `rtl/sinc3_decimator.sv` in either of its modes.
 
-Every parameter comes from simulation at the corner and mismatch sample of the run that uses it. `model/parameters.py` runs `model/modulator_run.sp`, which includes `spice/modulator.spice` as it is, with the cells of `$SIGNOFF_NETLIST` and the kit of `$SIGNOFF_HEADER`, the same sources, clock, breakpoints and loads as modulator_density, and the same integration settings. One run of 257 cycles from reset carries a -3 dBFS tone at 13.3 kHz for 112 cycles, then DC at +0.42 V and -0.42 V (1.05 of full scale) for 48 cycles each, which drives integrator 2 beyond a 0 dBFS tone's usual swing, and then 25 cycles at +0.8 V and 24 at -0.8 V (twice full scale), which drive both integrators into their limits. The states are read 10 ns before each rising edge and the decision from BS at that edge.
+Every parameter comes from simulation at the corner and mismatch sample of the run that uses it. `model/parameters.py` runs `model/modulator_run.sp`, which includes `spice/modulator.spice` as it is, with the cells of `$SIGNOFF_NETLIST` and the kit of `$SIGNOFF_HEADER`, the same sources, clock, breakpoints and loads as modulator_density, and the same integration settings. One run of 273 cycles from reset carries a -3 dBFS tone at 13.3 kHz for 112 cycles, then DC at +0.42 V and -0.42 V (1.05 of full scale) for 48 cycles each, which takes integrator 2 about as far as a 0 dBFS tone usually goes, then 8 cycles at +0.6 V and 8 at -0.6 V, which push integrator 1 well beyond a 0 dBFS tone's peak, and then 25 cycles at +0.8 V and 24 at -0.8 V (twice full scale), which drive both integrators into their limits. The states are read 10 ns before each rising edge and the decision from BS at that edge.
 
 | Parameter | Taken from |
 |---|---|
-| LEAK, GAIN, REPEAT, CUBIC, DAC for a one and for a zero, SETTLE, C3, C5 | least squares on each integrator's equation over the tone and DC cycles, over the widest range of outputs in which the residual, referred to the integrator's input, stays within the kT/C noise there (about 257 uV); a fit that holds nowhere to that fails the bench |
+| LEAK, GAIN, REPEAT, CUBIC, DAC for a one and for a zero, SETTLE, C3, C5 | least squares on each integrator's equation (integrator 1's over the tone, DC and push cycles, integrator 2's over the tone and DC cycles), over the widest range of outputs in which the residual, referred to the integrator's input, stays within the kT/C noise there (about 257 uV); where no range holds to it, the nearest is taken and fit_ratio, the residual over that noise, fails its row |
 | WINDOW | that range: the largest magnitude of the integrator's output (and, for integrator 2, of its input) over the fitted cycles |
 | HIGH, LOW | the extremes that an output reached where it left its window; a side that never left it is held within the supply |
-| THRESHOLD | of the thresholds that leave the fewest decisions unexplained by integrator 2's recorded output, the one nearest zero (the latch is drawn symmetric); the misfits are printed per 256 decisions |
+| THRESHOLD | of the thresholds that leave the fewest decisions of the tone and DC cycles unexplained by integrator 2's recorded output, the one nearest zero (the latch is drawn symmetric); the misfits are printed per 256 decisions. Through the push and the overload integrator 2 slews, and the comparator strobes on an output still on its way |
 | RESET1, RESET2, FIRST_BIT | the first cycle after the release; the agreement bench starts the run at its own DC input for 16 cycles, because the first strobe sees integrator 2 within microvolts of zero and its decision depends on the input |
 | NOISE1, NOISE2 | kT/C of each sampling capacitor (4 kT/Cs at its input, times its gain), with Cs from an AC run of the integrator's own capacitor line at the cs that the modulator level gives it; seeded Gaussian samples |
 
-The overload's first cycles step integrator 2 by more than any in-range signal does, and it slews there, so the overload gives the limits only and stays out of the fit. A slip in `spice/modulator.spice` or in the blocks it uses reaches the model.
+Integrator 2 steps through the push and the overload by more than any in-range signal takes it, and slews there, so its fit ends with the DC, and the overload gives only the limits. A slip in `spice/modulator.spice` or in the blocks it uses reaches the model.
 
 The bench `model` prints the parameters (the input offset as offset_mv), then the SNDR of the decimator's 12-bit words in the 5 kHz band for a -3 dBFS tone at 1,000.37 Hz over 32,768 words with kT/C noise on (sndr_db), and the SNDR of the bitstream on the 4,096-cycle record of `make sndr` with the noise off, as the transistors are silent in transient (sndr_4096_db). With the decimator's LFP input high it then records 8,192 16-bit words at 2.5 kS/s of a -3 dBFS tone at 99.79 Hz with kT/C noise on, and prints sndr_lfp_db and hd3_lfp_db in the band from bin 2 (0.61 Hz) to 625 Hz. snr_lfp_db adds to the words' own noise, as power, the input-referred noise of integrator 1's OTA from 0.5 to 625 Hz, a .noise estimate of the OTA in its integrating phase (`model/ota_noise.py`), because that noise is not shaped by the loop and the model does not carry it.
 

@@ -100,7 +100,7 @@ The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol a
 
 ## Model
 
-The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input and its change when the decision repeats, a cubic input term, one step for each DAC polarity, a leak, a step left by the previous decision, a compression of its output by third- and fifth-order terms, and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 257-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone, then DC at 1.05 of full scale each way, then twice full scale each way, so that a slip in that file reaches the model. The fit holds over each integrator's window, the largest output over which its residual stays within the kT/C noise at its input. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. The parameters at each corner come from the model bench:
+The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input and its change when the decision repeats, a cubic input term, one step for each DAC polarity, a leak, a step left by the previous decision, a compression of its output by third- and fifth-order terms, and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 273-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone, then DC at 1.05 and 1.5 of full scale each way, then twice full scale each way, so that a slip in that file reaches the model. The fit holds over each integrator's window, the largest output over which its residual stays within the kT/C noise at its input. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. The parameters at each corner come from the model bench:
 
 <!-- model parameter table: written by tools/model_table.py from the run folders of a signoff run -->
 Figures from run: signoff sim of model and model_fidelity at each corner, working tree on 9dadb29 (build/model_CORNER, build/fid_CORNER).
@@ -172,28 +172,36 @@ Figures from run: signoff sim of model and model_fidelity at each corner, workin
 
 ### SNDR
 
-The model's own figure is the SNDR of the decimator's 12-bit words in the 5 kHz band for a -3 dBFS tone at 1,000.37 Hz over 32,768 words (1,048,832 cycles), with kT/C noise. Over six phases of the tone that record moves by 0.16 dB at tt, 0.22 dB at ss_cold and 0.30 dB at ff_hot (`make sweep`), where one 4,096-cycle record moves by 2.5 to 4.5 dB. For the comparison with the transistors the model also runs the 4,096-cycle record of `make sndr` (the same tone, the same start, the bits sampled at the same edges) without noise.
+The model's own figure is the SNDR of the decimator's 12-bit words in the 5 kHz band for a -3 dBFS tone at 1,000.37 Hz over 32,768 words (1,048,832 cycles), with kT/C noise. Over six phases of the tone that record moves by 0.26 dB at tt, 0.12 dB at ss_cold and 0.28 dB at ff_hot (`make sweep` on the working tree after e8f1fff), where one 4,096-cycle record moves by 1.9 to 4.3 dB. For the comparison with the transistors the model also runs the 4,096-cycle record of `make sndr` (the same tone, the same start, the bits sampled at the same edges) without noise.
 
 <!-- sndr table: written by tools/sndr_table.py from the values of make sndr -->
-Figures from run: make sndr, working tree on 9dadb29. The transistor figures come from the modulator's schematic in ngspice, and the model's from the model in Icarus with its noise off and its parameters taken from that schematic at the corner.
+Figures from run: make sndr on e8f1fff's modulator, phases 0 and 90 (build/sndr) and 180 and 270 (build/sndr_more), transistor records; the model side from make sndr_model on the working tree after e8f1fff. The transistor figures come from the modulator's schematic in ngspice, and the model's from the model in Icarus with its noise off and its parameters taken from that schematic at the corner.
 
 | Corner | Tone phase | SNDR, transistors | HD3, transistors | SNDR, model | HD3, model |
 |---|---|---|---|---|---|
-| tt | 0 deg | 69.85 dB | -77.3 dBc | 70.64 dB | -83.2 dBc |
-| tt | 90 deg | 67.22 dB | -73.3 dBc | 69.04 dB | -79.1 dBc |
-| ss_cold | 0 deg | 68.59 dB | -86.2 dBc | 69.63 dB | -80.3 dBc |
-| ss_cold | 90 deg | 70.05 dB | -86.7 dBc | 69.85 dB | -76.2 dBc |
-| ff_hot | 0 deg | 71.38 dB | -81.1 dBc | 69.08 dB | -80.4 dBc |
-| ff_hot | 90 deg | 69.01 dB | -75.0 dBc | 68.14 dB | -77.1 dBc |
+| tt | 0 deg | 69.85 dB | -77.3 dBc | 69.00 dB | -77.9 dBc |
+| tt | 90 deg | 67.22 dB | -73.3 dBc | 67.78 dB | -85.0 dBc |
+| tt | 180 deg | 71.52 dB | -78.6 dBc | 69.65 dB | -77.3 dBc |
+| tt | 270 deg | 68.34 dB | -76.6 dBc | 70.45 dB | -78.0 dBc |
+| ss_cold | 0 deg | 68.59 dB | -86.2 dBc | 68.57 dB | -77.7 dBc |
+| ss_cold | 90 deg | 70.05 dB | -86.7 dBc | 72.78 dB | -86.7 dBc |
+| ss_cold | 180 deg | 68.12 dB | -81.9 dBc | 67.94 dB | -77.0 dBc |
+| ss_cold | 270 deg | 69.99 dB | -81.7 dBc | 69.96 dB | -76.1 dBc |
+| ff_hot | 0 deg | 71.38 dB | -81.1 dBc | 70.35 dB | -87.6 dBc |
+| ff_hot | 90 deg | 69.01 dB | -75.0 dBc | 71.64 dB | -82.0 dBc |
+| ff_hot | 180 deg | 68.13 dB | -75.4 dBc | 71.51 dB | -79.3 dBc |
+| ff_hot | 270 deg | 70.34 dB | -74.8 dBc | 70.50 dB | -81.0 dBc |
 
 | Corner | SNDR, model minus transistors (mean) | HD3, model minus transistors (mean) |
 |---|---|---|
-| tt | +1.31 dB | -5.8 dB |
-| ss_cold | +0.42 dB | +8.2 dB |
-| ff_hot | -1.59 dB | -0.7 dB |
+| tt | -0.01 dB | -3.1 dB |
+| ss_cold | +0.62 dB | +4.7 dB |
+| ff_hot | +1.29 dB | -5.9 dB |
 <!-- end of sndr table -->
 
-On the same record the model lies 2.6 dB below the transistors at tt and 0.2 dB above them at ss_cold, inside the spread that a 4,096-cycle record has over the tone's phase. The transistor records are `make sndr` on 21227fa's modulator, which is the modulator of f249d79 unchanged. The long record carries the kT/C noise and the 12-bit rounding, which the bitstream records leave out.
+Each record runs at four phases of the tone, 0, 90, 180 and 270 degrees at time zero, and the deck's sine and the model's tone give the same input at every sampling edge, within 1 uV at the source. Averaged over the four phases, the model's SNDR lies 0.01 dB below the transistors at tt, 0.62 dB above them at ss_cold and 1.29 dB above them at ff_hot. The transistors alone move by 4.3 dB at tt, 1.9 dB at ss_cold and 3.3 dB at ff_hot over the four phases, and the model and the transistors part after 11 to 71 decisions, as a chaotic loop must, so each phase gives two independent draws. At ff_hot the four differences are -1.03, +2.63, +3.38 and +0.16 dB, and the standard error of their mean is 0.95 dB, so the 1.29 dB there lies within about 1.4 of it. We found no effect that the model lacks behind it: the held-out run at ff_hot holds the model's one-step residual to 0.21 of the kT/C noise in the band, the lowest of the three corners, and its comparator gets one decision in 1,024 wrong, near zero. A difference of this size cannot be told from the record's spread without longer transistor records, which were not run. The third harmonic differs by 3 to 6 dB on average, but in a 4,096-cycle bitstream it reads the quantization noise of its bins (about -79 dBc) more than any distortion.
+
+The twelve transistor records took 10.1 to 11.8 minutes each, 22 min 41 s of wall time for the first six with three at once and about 25 minutes for the other six with four at once, about 130 CPU minutes in all. The model side took 40 to 80 s a record, most of it its parameter run. None of this runs in CI.
 
 ![Spectrum of the model and the transistors](model_spectrum_tt.png)
 
@@ -213,13 +221,15 @@ Figures from run: signoff sim of model and model_fidelity at each corner, workin
 | ff_hot | 83.81 dB | -94.1 dBc | 12.18 uV rms | 6.99 uV rms | 83.01 dB |
 <!-- end of LFP table -->
 
+Over three phases of the tone (0, 1.5 and 3.0 rad at time zero) the model's LFP record at tt gives an SNDR of 83.18 to 83.32 dB and an SNR of 83.76 to 83.82 dB, so one record of 8,192 words holds the figure to about 0.15 dB (the model with its tt parameters in Icarus, run by hand on the working tree after e8f1fff). The kT/C noise fills this band, so the words' noise is about 11 uVrms at the modulator input against 7 uVrms from integrator 1's OTA. The model's third harmonic in these words (-87 to -94 dBc) comes from its fitted input and compression terms. On transistors the third harmonic of the 4,096-cycle records of `make sndr` reads -73 to -87 dBc in the 5 kHz band. There an SNDR near 69 dB spreads about -79 dBc of quantization noise over each three bins that the harmonic takes, so those readings are mostly noise, and the third harmonic is printed beside the SNR and holds no row.
+
 ### Amplitude sweep
 
-`make sweep` runs the model at each corner with tones from -60 to 0 dBFS and at DC inputs up to 1.2 of full scale, and records the SNDR, the integrator outputs' largest magnitude at the end of P1, and whether either output reached its limit. The tables are in `doc/model_sweep.md`.
+`make sweep` runs the model at each corner with tones from -60 to 0 dBFS and at DC inputs up to 1.2 of full scale, and records the SNDR, the integrator outputs' largest magnitude at the end of P1, and whether either output reached its limit or left its fitted window. The tables are in `doc/model_sweep.md`.
 
 ![SNDR against input amplitude](model_sweep.png)
 
-The SNDR peaks at 68.4 to 68.6 dB near -1 dBFS and is 67.5 to 67.7 dB at 0 dBFS, and the dynamic range (SNDR of 0 dB, extrapolated from -60 dBFS) is about 72 dB. Up to full scale, for tones and for DC inputs, no output reaches its limit at any corner: integrator 2 peaks at 1.05 to 1.19 V against limits of about 1.5 V, and the DC reading stays within 0.05 % of full scale. Beyond full scale integrator 2 reaches its limit at a DC input of 1.1 of full scale (0.88 of the reference): at +1.1 at tt and at -1.1 at ss_cold and ff_hot, and at both signs of 1.2 at every corner. The loop still holds its average there, and the DC reading stays within 0.06 % of full scale, so the specification's full scale keeps a margin of about 10 % to the overload. These figures come from `make sweep` on 21227fa.
+The SNDR is 67.7 to 67.9 dB at -3 dBFS, peaks at 68.8 to 68.9 dB at -1 dBFS and is 68.1 to 68.6 dB at 0 dBFS, and the dynamic range (SNDR of 0 dB, extrapolated from -60 dBFS) is about 72 dB. The model is trusted only inside each integrator's window, the output range over which its equation was fitted in the corner's parameter run (0.71 to 0.97 V for integrator 1 and 0.78 to 0.96 V for integrator 2). Tones up to -2 dBFS and DC inputs up to 0.8 of full scale stay inside both windows at every corner. Integrator 2 leaves its window first, at -1 dBFS at tt and ss_cold and at 0 dBFS at ff_hot, where it reaches 1.01 to 1.07 V, so the figures there and at DC inputs of full scale and beyond are extrapolated beyond the fit. Up to full scale no output reaches its limit at any corner, and the DC reading stays within 0.04 % of full scale. Beyond it integrator 2 reaches its limit at +1.1 at tt, at -1.1 at ss_cold and ff_hot and at both signs of 1.2 at every corner, and the DC reading is off by 0.063 % of full scale at most. These figures come from the model in `make sweep` on the working tree after e8f1fff.
 
 ## Bias
 
@@ -229,7 +239,7 @@ A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at 
 
 The decimator filters BS with three integrators at 640 kHz and three combs at the word rate in 25-bit registers. With lfp low it decimates by 32 and rounds the result half up to a 12-bit offset-binary word, held at 4095 so that a run of 94 ones or more reads as positive full scale and never wraps to code 0. A word is round(4096 x density), so a density of one half reads 2048, and the specification's full scale (+-4 mV at the input) spans codes 410 to 3686. These words are bit for bit those of the 16-bit-register design before the LFP mode (9,373 words and a reset compared in Icarus on the working tree over 9dadb29). The README gives the coding and the timing.
 
-With lfp high the same filter decimates by 256 and gives 16-bit words for local field potentials, round(65536 x density) rounded half up and held at 65535, so mid-scale is 32768, full scale spans codes 6554 to 58982, and a run of 766 ones or more reads as positive full scale. In this band the front end's own noise, not the converter, sets the channel's resolution: the converter's noise in 0.5 to 625 Hz is about 13 uVrms at the modulator input (snr_lfp), 0.13 uVrms at the electrodes, against the front end's several uVrms.
+With lfp high the same filter decimates by 256 and gives 16-bit words for local field potentials, round(65536 x density) rounded half up and held at 65535, so mid-scale is 32768, full scale spans codes 6554 to 58982, and a run of 766 ones or more reads as positive full scale. In this band the front end's own noise, not the converter, sets the channel's resolution: the converter's noise in 0.5 to 625 Hz is about 13 uVrms at the modulator input (the words' noise and integrator 1's OTA noise of snr_lfp), 0.13 uVrms at the electrodes, against the front end's 5.1 uVrms in the same band at tt (a .noise estimate of the extracted front end, frontend_noise's deck from signoff sim at tt run by hand with its sweep moved to 0.5 to 625 Hz).
 
 lfp passes through two flops, so it may change at any time. The new level reaches the mode register at the third rising edge that samples it. That edge restarts the filter and sets dout to the new mode's mid-scale, and valid then stays low until the first whole word, whose 94 or 766 bits all follow the restart. rst_n clears the mode register, so with lfp held high through a reset the filter enters the LFP mode by a restart at the third edge after the release. Edges are counted from the first rising edge after the release, or from the first edge that samples a change of lfp.
 
@@ -337,6 +347,7 @@ The plot is written by `tools/plots.py` from the 4,096-cycle record of the whole
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
 - The modulator's record at ss_cold lies 1.7 dB below the ideal loop (make sndr on f249d79). With the earlier step control it lay 3.7 dB below, with a third harmonic near -70 dBc, so that shortfall moved with the simulator's settings; integrator 2's slow settling, once the main suspect, is not confirmed.
 - With an 80 ns step the implicit integration damps the latch's regeneration, so the modulator benches put seven breakpoints in the first 6 ns of every strobe. Without them a small input can hold the latch balanced through a whole strobe, which no real latch does. Five more in the 3 ns after each rising edge keep the step at 0.22 ns or less in the first 1.5 ns (density runs of CI f249d79) while the strobe falls and the comparator precharges. Steps of 0.4 ns there let the SR latch flip at the sampling edge twice in about 70,000 simulated cycles.
-- The decimator is timed at ff_n40C_1v95, the fastest sky130_fd_sc_hd Liberty, since the kit has none at 1.98 V, and its worst hold slack there is 0.21 ns. Its droop (2.735 dB at 5 kHz) is not corrected on chip.
-- The model carries the kT/C noise of the sampling capacitors only. The OTAs' noise, the comparator's noise and clock jitter are not in it.
-- The model's comparator threshold is known to a few millivolts only (see the model's parameters). It changes the SNDR of one 4,096-cycle record by up to a few dB and the long record by less than the phase spread.
+- The decimator is timed at ff_n40C_1v95, the fastest sky130_fd_sc_hd Liberty, since the kit has none at 1.98 V, and its worst hold slack there is 0.17 ns. Its droop (2.735 dB at 5 kHz, and at 625 Hz in the LFP words) is not corrected on chip.
+- The model carries the kT/C noise of the sampling capacitors only. The OTAs' noise, the comparator's noise and hysteresis, and clock jitter are not in it. Integrator 1's OTA noise is added to the LFP words' SNR from a .noise estimate of the OTA alone (7.0 to 7.8 uVrms from 0.5 to 625 Hz at the modulator input), which leaves out its wideband noise folded back by the sampling.
+- The model holds over each integrator's fitted window only. At ss_cold integrator 2 compresses hard beyond about 1 V and saturates near 1.48 V, and the held-out tone's start from reset takes it to 1.16 V, outside its window of 0.82 V. Its residual there enters the band through a first difference and stays small against the kT/C noise, but a signal that holds integrator 2 beyond its window for long is outside what the model was fitted on. `doc/model_sweep.md` marks each such point.
+- The model's comparator threshold rests on one or no decision within 4 mV of zero in the parameter run, and is taken at zero at every corner. Decisions within about 1 mV of zero are not a clean function of integrator 2's held output on transistors (one in 1,024 at ff_hot in the held-out run).

@@ -91,8 +91,10 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 
 - **Threshold in the middle of a wide gap.** The parameter run holds few decisions within a few millivolts of zero, so the middle of its widest gap put the threshold at +3.08 mV at tt. On the held-out 0 dBFS tone the circuit decided a one at integrator 2 outputs of +0.14 to +2.6 mV, and the model's threshold got 7 of 1,024 decisions wrong, beyond the 1 in 256 allowed. The parameter run held a single decision within 4 mV of zero at tt and none at ss_cold, where the held-out run held about fifteen. Of the thresholds that leave the fewest misfits, the one nearest zero is now taken, at most 10 uV inside its gap. A first version stood a quarter of the gap inside and still put the threshold at 1.08 to 1.39 mV at tt. A comparator that sees integrator 2 before its last step settles was tried too, with that share read 0.5 ns after the falling edge: it was 0.3 % at tt, but at ff_hot the latch's kickback had already moved integrator 2 by millivolts at that instant, and the model then got five decisions wrong in 1,024 at ff_hot against one without it, so it was left out. Runs: model_fidelity at each corner through signoff sim, with each version.
 - **Overload cycles narrowed integrator 2's window.** At ss_cold the fit held integrator 2 only to 0.64 V, because the first cycle of the +0.8 V overload stepped integrator 2 by 0.68 V with integrator 1 at 0.44 V, and it slewed there. No in-range signal takes such a step, so the overload now gives only the limits, and the fit takes the tone and DC cycles. Run: model_fidelity at ss_cold, and the parameter run's cycles read by hand.
-- **Integrator 2 compresses beyond about 1 V at ss_cold.** The held-out tone's start from reset takes integrator 2 to 1.16 V at ss_cold, while the parameter run reaches 0.8 to 1.06 V and the fit holds to about 1 V. Beyond that its output compresses hard and saturates at about 1.48 V, which no fifth-order term follows to the kT/C step. Three parameter runs were tried to widen the window (steps from rest to +-0.4 V, DC at +-0.43 V, steps to +-0.42 V), and the loop's own chaos left each with a different reach, from 0.8 V to a deep saturation. The held-out run therefore marks its swing as outside the window at ss_cold. Integrator 2's residual enters the band through a first difference, and its in-band share there was 1.4 uV against 26 uV of kT/C noise. Runs: three 256- to 273-cycle parameter runs at ss_cold, tt and ff_hot by hand, and model_fidelity at ss_cold.
-- **The held-out fault first broke the fit.** A starved integrator 2 with its bias mirror at a fifth or at 0.3 of its width followed no difference equation (20 to 24 mV of residual), so the model's bench stopped with an error, which is no catch. At half the width the fit holds over 0.29 V, and model_fidelity at tt read an in-band ratio of 5.46, 4 misfits per 256 and a swing outside the window, while modulator_density at tt and +0.5 read 0.049 %, as without the slip. Runs: model_fidelity at tt on patched copies, and modulator_density at tt on the half-width copy.
+- **Integrator 1's window short of a full-scale tone.** Fitted over the tone and DC cycles alone, integrator 1 held over 0.37 to 0.39 V, while a 0 dBFS tone takes it to 0.41 to 0.43 V (make sweep on the working tree over 9dadb29, which marked -2 dBFS and above as outside). Taking the overload into integrator 1's fit widened its window to 0.88 to 1.03 V but doubled its in-band residual on the held-out tone (8.7 to 21.6 uV at tt), since the overload's large outputs pulled the compression terms. Eight cycles at +0.6 V and eight at -0.6 V after the DC now take integrator 1 to 0.97 to 1.24 V, and a fit over those cycles holds to 0.71 to 0.97 V with 8.2, 8.6 and 6.9 uV in band at tt, ss_cold and ff_hot. Runs: parameter runs with the push at each corner by hand, fitted against the held-out runs of model_fidelity.
+- **Overload decisions counted as misfits.** With the push in the parameter run, one decision at tt (cycle 261) and one at ss_cold (cycle 260) came out a one where integrator 2 read -0.48 V and -0.07 V at the end of P1: it had stepped by 1.6 V and 1.3 V in the overload and was still slewing when the comparator strobed. The threshold and its misfits now come from integrator 2's fitted cycles only. Runs: model at tt and ss_cold.
+- **Integrator 2 compresses beyond about 1 V at ss_cold.** The held-out tone's start from reset takes integrator 2 to 1.16 V at ss_cold, while the parameter run reaches 0.8 to 1.06 V and the fit holds to 0.78 to 0.96 V. Beyond that its output compresses hard and saturates at about 1.48 V, which no fifth-order term follows to the kT/C step. Three parameter runs were tried to widen the window (steps from rest to +-0.4 V, DC at +-0.43 V, steps to +-0.42 V), and the loop's own chaos left each with a different reach, from 0.8 V to a deep saturation. The held-out run therefore marks its swing as outside the window at ss_cold. Integrator 2's residual enters the band through a first difference, and its in-band share there was 1.4 uV against 26 uV of kT/C noise. Runs: three 256- to 273-cycle parameter runs at ss_cold, tt and ff_hot by hand, and model_fidelity at ss_cold.
+- **The held-out fault first broke the fit.** A starved integrator 2 with its bias mirror at a fifth or at 0.3 of its width followed no difference equation (20 to 24 mV of residual), so the model's bench stopped with an error, which is no catch. At half the width the fit holds over 0.18 to 0.29 V, and model_fidelity read in-band ratios of 5.28 at tt, 5.62 at ss_cold and 0.16 at ff_hot, with 5.5, 9.25 and 2.25 misfits per 256, while modulator_density at tt and +0.5 read 0.049 %, as without the slip. At ss_cold integrator 2's compression then turned over inside its limits, which stopped the bench with an error; such a fit is now made again without the compression, and fit_ratio (1.67 there) tells how far it is off. Runs: model_fidelity at each corner on patched copies, and modulator_density at tt on the half-width copy.
 - **LFP record one word short.** The decimator holds valid low until its first whole LFP word, at edge 1,026 after the release, so a record sized for partial words from the start ended one word short and the bench failed. The record now runs four words longer than it keeps. Run: model at tt.
 
 ## Simulation cost
