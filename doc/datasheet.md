@@ -103,32 +103,32 @@ The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol a
 The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input and its change when the decision repeats, a cubic input term, one step for each DAC polarity, a leak, a step left by the previous decision, a compression of its output by third- and fifth-order terms, and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 273-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone, then DC at 1.05 and 1.5 of full scale each way, then twice full scale each way, so that a slip in that file reaches the model. The fit holds over each integrator's window, the largest output over which its residual stays within the kT/C noise at its input. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. The parameters at each corner come from the model bench:
 
 <!-- model parameter table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: signoff sim of model and model_fidelity at each corner, working tree on 9dadb29 (build/model_CORNER, build/fid_CORNER).
+Figures from run: CI 5d73bc0, 2026-12-21.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Integrator 1 input gain | 0.25315 | 0.25535 | 0.25097 |
-| Integrator 1 input gain change when the decision repeats | -1.57e-06 | -1.10e-05 | -4.76e-06 |
-| Integrator 1 cubic input term (1/V^2) | -5.90e-04 | -3.44e-04 | -2.41e-04 |
-| Integrator 1 step for a one, for a zero | -126.54, +126.54 mV | -127.67, +127.67 mV | -125.42, +125.42 mV |
-| Input offset | -0.0002 mV | +0.0022 mV | -0.0005 mV |
-| Integrator 1 leak a cycle | 0.99988 | 0.99985 | 0.99989 |
-| Integrator 1 step left by the previous decision | -0.003 mV | +0.041 mV | -0.016 mV |
-| Integrator 1 output compression C3 (1/V^2), C5 (1/V^4) | -4.52e-03, +1.31e-02 | -5.19e-04, -8.78e-03 | -2.87e-03, +4.67e-03 |
-| Integrator 1 fitted window | +-0.374 V | +-0.380 V | +-0.392 V |
-| Integrator 1 output limits | -1.539 to +1.534 V | -1.470 to +1.476 V | -1.604 to +1.578 V |
+| Integrator 1 input gain | 0.25312 | 0.25535 | 0.25106 |
+| Integrator 1 input gain change when the decision repeats | -1.60e-05 | +1.16e-05 | +1.57e-05 |
+| Integrator 1 cubic input term (1/V^2) | -4.85e-04 | -4.11e-04 | -4.60e-04 |
+| Integrator 1 step for a one, for a zero | -126.54, +126.55 mV | -127.67, +127.67 mV | -125.43, +125.43 mV |
+| Input offset | -0.0026 mV | +0.0031 mV | -0.0120 mV |
+| Integrator 1 leak a cycle | 0.99992 | 0.99987 | 0.99981 |
+| Integrator 1 step left by the previous decision | +0.004 mV | +0.036 mV | -0.024 mV |
+| Integrator 1 output compression C3 (1/V^2), C5 (1/V^4) | -2.17e-03, +3.34e-03 | -2.14e-03, +2.55e-03 | -1.79e-03, +1.84e-03 |
+| Integrator 1 fitted window | +-0.713 V | +-0.719 V | +-0.974 V |
+| Integrator 1 output limits | -1.539 to +1.530 V | -1.470 to +1.469 V | -1.607 to +1.571 V |
 | Integrator 2 gain | 0.99645 | 0.99213 | 0.99753 |
-| Integrator 2 gain change when the decision repeats | -5.99e-06 | +5.96e-05 | +6.91e-05 |
+| Integrator 2 gain change when the decision repeats | -5.72e-06 | +5.94e-05 | +6.93e-05 |
 | Integrator 2 cubic input term (1/V^2) | +1.65e-03 | +7.58e-03 | +1.09e-03 |
 | Integrator 2 step for a one, for a zero | -249.16, +249.16 mV | -248.20, +248.21 mV | -249.33, +249.33 mV |
 | Integrator 2 leak a cycle | 0.99962 | 0.99953 | 0.99961 |
 | Integrator 2 step left by the previous decision | -0.002 mV | -0.010 mV | -0.010 mV |
-| Integrator 2 output compression C3 (1/V^2), C5 (1/V^4) | +1.24e-04, -1.11e-04 | +7.05e-04, -6.07e-04 | -1.06e-03, +1.72e-03 |
+| Integrator 2 output compression C3 (1/V^2), C5 (1/V^4) | +1.25e-04, -1.12e-04 | +7.04e-04, -6.06e-04 | -1.06e-03, +1.72e-03 |
 | Integrator 2 fitted window | +-0.784 V | +-0.824 V | +-0.963 V |
-| Integrator 2 output limits | -1.579 to +1.561 V | -1.514 to +1.505 V | -1.622 to +1.593 V |
+| Integrator 2 output limits | -1.580 to +1.577 V | -1.515 to +1.513 V | -1.621 to +1.623 V |
 | Comparator threshold at integrator 2 | +0.00 mV | +0.00 mV | +0.00 mV |
-| Comparator misfits in the parameter run | 0 (0.00 per 256) | 1 (1.00 per 256) | 0 (0.00 per 256) |
-| Fit residual, integrator 1 and 2 | 18, 10 uV rms | 18, 32 uV rms | 14, 29 uV rms |
+| Comparator misfits in the parameter run | 0 (0.00 per 256) | 0 (0.00 per 256) | 0 (0.00 per 256) |
+| Fit residual, integrator 1 and 2 | 21, 10 uV rms | 21, 32 uV rms | 23, 29 uV rms |
 | Sampling capacitor, integrator 1 and 2 | 250.6, 250.6 fF | 284.2, 284.2 fF | 219.2, 219.2 fF |
 | kT/C at the output a cycle, integrator 1 and 2 | 65.1, 256.3 uV rms | 58.8, 228.6 uV rms | 73.8, 293.3 uV rms |
 <!-- end of model parameter table -->
@@ -141,12 +141,14 @@ model_agreement runs the modulator on transistors for 1,026 cycles from reset at
 
 | Corner | Input (of full scale) | Ones, model | Ones, transistors | Difference | Decisions alike from the first counted |
 |---|---|---|---|---|---|
-| tt | -0.4 | 349 | 348 | 0.244 % | 167 |
-| tt | +0.3 | 635 | 636 | 0.244 % | 34 |
-| ss_cold | -0.4 | 348 | 349 | 0.244 % | 108 |
+| tt | -0.4 | 349 | 348 | 0.244 % | 28 |
+| tt | +0.3 | 636 | 636 | 0 | 55 |
+| ss_cold | -0.4 | 349 | 349 | 0 | 108 |
 | ss_cold | +0.3 | 635 | 636 | 0.244 % | 110 |
-| ff_hot | -0.4 | 348 | 347 | 0.244 % | 28 |
-| ff_hot | +0.3 | 635 | 635 | 0 | 73 |
+| ff_hot | -0.4 | 347 | 347 | 0 | 28 |
+| ff_hot | +0.3 | 635 | 635 | 0 | 86 |
+
+These figures come from CI 5d73bc0 (model_ones, transistor_ones and same_decisions of each run).
 
 The first decision after the release is made on integrator 2 within microvolts of zero, and it depends on the input. The agreement bench therefore starts its parameter run at its own DC input for 16 cycles and takes the first decision from there. With the first decision taken from the tone's start, the ss_cold runs started on the other decision and differed by two counts at both inputs (0.488 %, in a signoff sim run before 21227fa, doc/failures.md).
 
@@ -155,17 +157,17 @@ The first decision after the release is made on integrator 2 within microvolts o
 model_fidelity holds the model to a transistor run that its fit never saw. The modulator's schematic runs for 1,030 cycles with a 0 dBFS tone at 1,250 Hz, the model makes one update from each recorded state, and each update is compared with the next recorded state over the last 1,024 cycles. The in-band error is that residual referred to the input and weighted by the decimator's sinc3 in the 5 kHz band, and the row fidelity_inband holds it to the model's own kT/C noise read the same way. The broadband residuals are the plain rms of each integrator's residual at its output. The fitted windows are those of the bench's own parameter run at the corner, and a swing beyond them means the run took the model where its fit did not reach.
 
 <!-- held-out table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: signoff sim of model and model_fidelity at each corner, working tree on 9dadb29 (build/model_CORNER, build/fid_CORNER).
+Figures from run: CI 5d73bc0, 2026-12-21.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| In-band error, referred to the input | 8.78 uV rms | 10.08 uV rms | 4.25 uV rms |
+| In-band error, referred to the input | 8.21 uV rms | 8.74 uV rms | 6.93 uV rms |
 | Model's kT/C noise, read the same way | 28.86 uV rms | 25.85 uV rms | 32.99 uV rms |
-| Error over kT/C noise | 0.304 | 0.390 | 0.129 |
-| In-band error of integrator 1 and 2 | 8.73, 0.12 uV rms | 9.88, 0.87 uV rms | 4.29, 0.12 uV rms |
-| Broadband residual, integrator 1 and 2 | 24.9, 10.6 uV rms | 18.8, 103.3 uV rms | 17.9, 10.8 uV rms |
+| Error over kT/C noise | 0.284 | 0.338 | 0.210 |
+| In-band error of integrator 1 and 2 | 8.17, 0.12 uV rms | 8.55, 0.87 uV rms | 6.95, 0.12 uV rms |
+| Broadband residual, integrator 1 and 2 | 27.4, 10.6 uV rms | 19.1, 103.3 uV rms | 20.9, 10.8 uV rms |
 | Misfits per 256 decisions | 0.00 | 0.00 | 0.25 |
-| Largest swing of integrator 1 (fitted window) | 0.354 V (0.374 V) | 0.382 V (0.380 V) | 0.386 V (0.392 V) |
+| Largest swing of integrator 1 (fitted window) | 0.354 V (0.713 V) | 0.382 V (0.719 V) | 0.386 V (0.974 V) |
 | Largest swing of integrator 2 (fitted window) | 0.624 V (0.784 V) | 1.159 V (0.824 V) | 0.722 V (0.963 V) |
 | Outside a window | no | yes | no |
 <!-- end of held-out table -->
@@ -205,20 +207,20 @@ The twelve transistor records took 10.1 to 11.8 minutes each, 22 min 41 s of wal
 
 ![Spectrum of the model and the transistors](model_spectrum_tt.png)
 
-The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Harris window, the model's from its bench at tt in CI 6d6bf04 and the transistors' from sndr_modulator of `make sndr` on 21227fa (`make plots`).
+The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Harris window, the model's from a signoff sim of its bench at tt with the model of 5d73bc0 and the transistors' from sndr_modulator of `make sndr` at a phase of 0 on e8f1fff's modulator, drawn by `tools/plots.py` as `make plots` calls it.
 
 ### Words for local field potentials
 
 With its lfp input high, the decimator gives 16-bit words at 2.5 kS/s, 256 clock cycles a word. The model bench records 8,192 of these words for a -3 dBFS tone at 99.79 Hz with the model's kT/C noise on, and reads the SNDR and the third harmonic in the band up to 625 Hz. Integrator 1's OTA noise is not shaped by the loop and the model does not carry it, so the SNR adds a .noise estimate of it from 0.5 to 625 Hz, input-referred, to the noise of the words as power. The SNR leaves the harmonics out and can therefore stand above the SNDR. The words come from the model with its parameters taken from the modulator's schematic, and the OTA noise from the OTA's schematic.
 
 <!-- LFP table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: signoff sim of model and model_fidelity at each corner, working tree on 9dadb29 (build/model_CORNER, build/fid_CORNER).
+Figures from run: CI 5d73bc0, 2026-12-21.
 
 | Corner | SNDR | HD3 | Noise of the words | Integrator 1 OTA noise | SNR |
 |---|---|---|---|---|---|
-| tt | 83.15 dB | -87.2 dBc | 10.77 uV rms | 7.23 uV rms | 83.70 dB |
-| ss_cold | 84.84 dB | -90.5 dBc | 9.68 uV rms | 7.75 uV rms | 84.09 dB |
-| ff_hot | 83.81 dB | -94.1 dBc | 12.18 uV rms | 6.99 uV rms | 83.01 dB |
+| tt | 83.26 dB | -87.3 dBc | 10.57 uV rms | 7.23 uV rms | 83.81 dB |
+| ss_cold | 85.21 dB | -92.5 dBc | 9.80 uV rms | 7.75 uV rms | 84.03 dB |
+| ff_hot | 83.59 dB | -91.7 dBc | 12.04 uV rms | 6.99 uV rms | 83.09 dB |
 <!-- end of LFP table -->
 
 Over three phases of the tone (0, 1.5 and 3.0 rad at time zero) the model's LFP record at tt gives an SNDR of 83.18 to 83.32 dB and an SNR of 83.76 to 83.82 dB, so one record of 8,192 words holds the figure to about 0.15 dB (the model with its tt parameters in Icarus, run by hand on the working tree after e8f1fff). The kT/C noise fills this band, so the words' noise is about 11 uVrms at the modulator input against 7 uVrms from integrator 1's OTA. The model's third harmonic in these words (-87 to -94 dBc) comes from its fitted input and compression terms. On transistors the third harmonic of the 4,096-cycle records of `make sndr` reads -73 to -87 dBc in the 5 kHz band. There an SNDR near 69 dB spreads about -79 dBc of quantization noise over each three bins that the harmonic takes, so those readings are mostly noise, and the third harmonic is printed beside the SNR and holds no row.
@@ -252,7 +254,7 @@ lfp passes through two flops, so it may change at any time. The new level reache
 | First valid word after lfp changes, first sampled at edge i | edge i + 130 (203 us) | edge i + 1026 (1.603 ms) |
 | First valid word after a release of rst_n | edge 31, partial | edge 1026, whole |
 
-The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (signoff sim of the decimator bench at tt on the working tree over 9dadb29):
+The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 5d73bc0):
 
 | Tone | Mode | Droop of the RTL | sinc3 alone |
 |---|---|---|---|
@@ -260,16 +262,16 @@ The droop is left to the host. The decimator bench reads it from the RTL's words
 | 5 kHz | 12-bit | 2.735 dB | 2.734 dB |
 | 625 Hz | 16-bit | 2.736 dB | 2.736 dB |
 
-In that run the bench compared 2,109 12-bit words and 1,368 words of the LFP and mode-change cases with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset or a mode change. The planted truncation slip makes 931 of the 2,109 12-bit words and 699 of the 1,368 LFP words differ.
+In CI 5d73bc0 the bench compared 2,109 12-bit words and 1,368 words of the LFP and mode-change cases with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset or a mode change. The planted truncation slip makes 929 of the 2,109 12-bit words differ there, and 699 of the 1,368 LFP words in a signoff sim run of the bench on the working tree over 9dadb29.
 
-The stock OpenROAD flow on sky130hd routes the decimator with both modes in 1,244 cells (fill and taps left out) on a core of 29,875 um2, with no routing or antenna violation. With a 5 % derate, the worst setup slack is 7.65 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n and lfp, and the worst hold slack is 0.17 ns at the fast corner, on the synchroniser's second flop (signoff sim of the flow bench on the working tree over 9dadb29). The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
+The stock OpenROAD flow on sky130hd routes the decimator with both modes in 1,244 cells (fill and taps left out) on a core of 29,875 um2, with no routing or antenna violation. With a 5 % derate, the worst setup slack is 7.65 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n and lfp, and the worst hold slack is 0.17 ns at the fast corner, on the synchroniser's second flop (CI 5d73bc0). BS has 671.2 ns of setup slack at the slow corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
 
 ## Figures at each corner
 
 Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. The sndr rows come from the model, with its parameters from runs of the modulator's schematic, and model_agreement compares the model with that schematic. The decimator rows come from its RTL in Icarus and from its routed database, and they run once, under the name tt. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI 6d6bf04, 2026-12-21.
+Figures from run: CI 5d73bc0, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
@@ -289,13 +291,13 @@ Figures from run: CI 6d6bf04, 2026-12-21.
 | startup_time | 2.895 | 5.93 | 0.8829 | | us |
 | startup_current | 0.5027 | 0.4172 | 0.6406 | | uA |
 | supply_current | 17.92 |  |  | | uA |
-| model_agreement | 0.2441 to 0.2441 | 0.2441 to 0.2441 | 0 to 0.2441 | | % |
-| sndr | 67.83 | 68 | 67.58 | | dB |
-| sndr_stretch | 67.83 | 68 | 67.58 | | dB |
+| model_agreement | 0 to 0.2441 | 0 to 0.2441 | 0 to 0 | | % |
+| sndr | 68 | 67.95 | 67.8 | | dB |
+| sndr_stretch | 68 | 67.95 | 67.8 | | dB |
 | decimator_bench | 0 |  |  | |  |
 | decimator_reset | 0 |  |  | |  |
-| flow_setup | 8.348 |  |  | | ns |
-| flow_hold | 0.2098 |  |  | | ns |
+| flow_setup | 7.648 |  |  | | ns |
+| flow_hold | 0.1708 |  |  | | ns |
 | flow_violations | 0 |  |  | |  |
 | powerup_settle | 0 | 0 | 0 | | ms |
 | fe_hd3 | -66.53 to -41.17 | -74.22 to -51.3 | -57.59 to -33.73 | | dB |
@@ -304,6 +306,13 @@ Figures from run: CI 6d6bf04, 2026-12-21.
 | late_edges | 0 to 0 | 0 to 0 | 0 to 0 | |  |
 | chain_late_edges | 0 | 0 | 0 | |  |
 | chain_offset | -4.883 | -4.394 | -4.883 | | % |
+| decimator_lfp_bench | 0 |  |  | |  |
+| decimator_lfp_reset | 0 |  |  | |  |
+| snr_lfp | 83.81 | 84.03 | 83.09 | | dB |
+| fidelity_inband | 0.2845 | 0.3382 | 0.2101 | |  |
+| fidelity_misfits | 0 | 0 | 0.25 | |  |
+| fit_residual | 0.3168 | 0.3632 | 0.3082 | |  |
+| fit_misfits | 0 | 0 | 0 | |  |
 | matching_centroid | 0 |  |  | | um |
 | matching_ratio | 0.0009 | 0.0001 | 0.0019 | | % |
 <!-- end of results table -->
@@ -322,13 +331,13 @@ vn_conv = (0.4 V / sqrt(2) x 10^(-3/20)) / 10^(SNDR/20) / 100
 A is the tone at the electrodes, 2.83 mVrms at full scale (+-4 mV) and 2.00 mVrms at -3 dBFS. vn_fe is frontend_noise.vin_uvrms, the .noise estimate of the extracted front end from 10 Hz to 5 kHz, referred to the input. vn_conv is taken from the model's sndr_db for a -3 dBFS tone in the 5 kHz band, which carries the kT/C noise, the quantization and the 12-bit rounding, and is referred to the electrodes through the front end's gain of 100. The same vn_conv is used at full scale. The table is written by `tools/channel_snr.py` from the values of the named run.
 
 <!-- channel SNR table: written by tools/channel_snr.py from the values of a signoff run -->
-Figures from run: signoff sim of frontend_noise and model at each corner on 9dadb29 (build/misc), the figures of CI 6d6bf04.
+Figures from run: CI 5d73bc0, 2026-12-21.
 
 | Corner | Front-end noise | Converter SNDR, -3 dBFS | Converter at the electrodes | Total | SNR, full scale | SNR, -3 dBFS |
 |---|---|---|---|---|---|---|
-| tt | 6.357 uVrms | 67.83 dB | 0.813 uVrms | 6.409 uVrms | 52.90 dB | 49.90 dB |
-| ss_cold | 6.521 uVrms | 68.00 dB | 0.797 uVrms | 6.569 uVrms | 52.68 dB | 49.68 dB |
-| ff_hot | 6.250 uVrms | 67.58 dB | 0.837 uVrms | 6.306 uVrms | 53.04 dB | 50.04 dB |
+| tt | 6.357 uVrms | 68.00 dB | 0.797 uVrms | 6.407 uVrms | 52.90 dB | 49.90 dB |
+| ss_cold | 6.521 uVrms | 67.95 dB | 0.802 uVrms | 6.570 uVrms | 52.68 dB | 49.68 dB |
+| ff_hot | 6.250 uVrms | 67.80 dB | 0.816 uVrms | 6.303 uVrms | 53.04 dB | 50.04 dB |
 <!-- end of channel SNR table -->
 
 The front end's noise, not the converter, sets the channel's resolution, since the converter's 0.8 uVrms costs less than 0.1 dB of SNR.
