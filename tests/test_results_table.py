@@ -38,6 +38,7 @@ def test_each_row_names_where_its_figure_comes_from():
     assert results_table.source_text({"figure": "flow.hold_slack_ns"}, "pass") == "routed decimator, stock flow"
     assert results_table.source_text({"figure": "model.sndr_db"}, "pass") == "model, from the schematic modulator"
     assert results_table.source_text({"figure": "model_agreement.density_error_pct"}, "pass") == "model against the schematic modulator"
+    assert results_table.source_text({"figure": "model_fidelity.inband_ratio"}, "pass") == "model against the schematic modulator"
     assert results_table.source_text({"figure": "modulator_density.error_pct"}, "pass") == "schematic"
     assert results_table.source_text({"figure": "frontend_gain.gain_db"}, "pass").startswith("extracted front end")
 

@@ -74,7 +74,7 @@ def source_text(row, status):
     figure = row["figure"]
     if figure.startswith("model."):
         return "model, from the schematic modulator"
-    if figure.startswith("model_agreement."):
+    if figure.startswith(("model_agreement.", "model_fidelity.")):
         return "model against the schematic modulator"
     if figure.startswith("decimator."):
         return "RTL in Icarus"

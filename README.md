@@ -18,46 +18,46 @@ Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | all values | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.077 dB | tt sample 8 | 40.001 to 40.077 over 8 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.10647 Hz | tt sample 2 | 1.1065 to 1.7643 over 8 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | 0.2441 % | tt dc_input=-0.4 | 0 to 0.2441 over 6 | pass | model against the schematic modulator | CI 5d73bc0, 2026-12-21 |
-| sndr | model.sndr_db | >= 60 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | pass | model, from the schematic modulator | CI 5d73bc0, 2026-12-21 |
-| sndr_stretch | model.sndr_db | >= 66 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | stretch, met | model, from the schematic modulator | CI 5d73bc0, 2026-12-21 |
-| decimator_bench | decimator.failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 5d73bc0, 2026-12-21 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 5d73bc0, 2026-12-21 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 7.6483 ns | tt |  | pass | routed decimator, stock flow | CI 5d73bc0, 2026-12-21 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.1708 ns | tt |  | pass | routed decimator, stock flow | CI 5d73bc0, 2026-12-21 |
-| flow_violations | flow.violations | <= 0 | 0 | tt |  | pass | routed decimator, stock flow | CI 5d73bc0, 2026-12-21 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI 5d73bc0, 2026-12-21 |
-| decimator_lfp_bench | decimator.lfp_failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 5d73bc0, 2026-12-21 |
-| decimator_lfp_reset | decimator.lfp_unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 5d73bc0, 2026-12-21 |
-| snr_lfp | model.snr_lfp_db | >= 80 dB | 83.09 dB | ff_hot | 83.09 to 84.03 over 3 | pass | model, from the schematic modulator | CI 5d73bc0, 2026-12-21 |
-| fidelity_inband | model_fidelity.inband_ratio | <= 1 | 0.3382 | ss_cold | 0.2101 to 0.3382 over 3 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| fidelity_misfits | model_fidelity.misfits_per_256 | <= 1 | 0.25 | ff_hot | 0 to 0.25 over 3 | pass | schematic | CI 5d73bc0, 2026-12-21 |
-| fit_residual | model.fit_ratio | <= 1 | 0.3632 | ss_cold | 0.3082 to 0.3632 over 3 | pass | model, from the schematic modulator | CI 5d73bc0, 2026-12-21 |
-| fit_misfits | model.comparator_misfits_per_256 | <= 1 | 0 | tt | 0 to 0 over 3 | pass | model, from the schematic modulator | CI 5d73bc0, 2026-12-21 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI 5d73bc0, 2026-12-21 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI 5d73bc0, 2026-12-21 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.077 dB | tt sample 8 | 40.001 to 40.077 over 8 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.10647 Hz | tt sample 2 | 1.1065 to 1.7643 over 8 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI 469792e, 2026-12-21 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI 469792e, 2026-12-21 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI 469792e, 2026-12-21 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI 469792e, 2026-12-21 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI 469792e, 2026-12-21 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI 469792e, 2026-12-21 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | 0.2441 % | tt dc_input=-0.4 | 0 to 0.2441 over 6 | pass | model against the schematic modulator | CI 469792e, 2026-12-21 |
+| sndr | model.sndr_db | >= 60 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | pass | model, from the schematic modulator | CI 469792e, 2026-12-21 |
+| sndr_stretch | model.sndr_db | >= 66 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | stretch, met | model, from the schematic modulator | CI 469792e, 2026-12-21 |
+| decimator_bench | decimator.failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 469792e, 2026-12-21 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 469792e, 2026-12-21 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 7.6483 ns | tt |  | pass | routed decimator, stock flow | CI 469792e, 2026-12-21 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.1708 ns | tt |  | pass | routed decimator, stock flow | CI 469792e, 2026-12-21 |
+| flow_violations | flow.violations | <= 0 | 0 | tt |  | pass | routed decimator, stock flow | CI 469792e, 2026-12-21 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI 469792e, 2026-12-21 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI 469792e, 2026-12-21 |
+| decimator_lfp_bench | decimator.lfp_failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 469792e, 2026-12-21 |
+| decimator_lfp_reset | decimator.lfp_unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 469792e, 2026-12-21 |
+| snr_lfp | model.snr_lfp_db | >= 80 dB | 83.09 dB | ff_hot | 83.09 to 84.03 over 3 | pass | model, from the schematic modulator | CI 469792e, 2026-12-21 |
+| fidelity_inband | model_fidelity.inband_ratio | <= 1 | 0.3382 | ss_cold | 0.2101 to 0.3382 over 3 | pass | model against the schematic modulator | CI 469792e, 2026-12-21 |
+| fidelity_misfits | model_fidelity.misfits_per_256 | <= 1 | 0.25 | ff_hot | 0 to 0.25 over 3 | pass | model against the schematic modulator | CI 469792e, 2026-12-21 |
+| fit_residual | model.fit_ratio | <= 1 | 0.3632 | ss_cold | 0.3082 to 0.3632 over 3 | pass | model, from the schematic modulator | CI 469792e, 2026-12-21 |
+| fit_misfits | model.comparator_misfits_per_256 | <= 1 | 0 | tt | 0 to 0 over 3 | pass | model, from the schematic modulator | CI 469792e, 2026-12-21 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI 469792e, 2026-12-21 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI 469792e, 2026-12-21 |
 <!-- end of results table -->
 
 ## Running it
@@ -72,11 +72,11 @@ make model    # the model bench at one corner (CORNER=tt), into build/model
 make sweep RUN="..."  # the model's amplitude sweep at each corner, into doc/model_sweep.md
 ```
 
-`make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr RUN="..."` records the transistor SNDR of the modulator alone for 4,096 cycles at tt, ss_cold and ff_hot, each at tone phases of 0 and 90 degrees, runs the model on each same record with its noise off (`make sndr_model` alone reruns that side), and writes the side-by-side table of the datasheet; it is not run in CI. `make sndr_chain` records the whole channel at tt and ss_cold. `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
+`make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr RUN="..."` records the transistor SNDR of the modulator alone for 4,096 cycles at tt, ss_cold and ff_hot, each at tone phases of 0, 90, 180 and 270 degrees, runs the model on each same record with its noise off (`make sndr_model` alone reruns that side), and writes the side-by-side table of the datasheet; it is not run in CI. `make sndr_chain` records the whole channel at tt and ss_cold. `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`, and for the decimator and the model Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
-Five planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/integrator_ci_half.patch` draws integrator 1's Ci at half size in `spice/modulator.spice`, and the model's sndr row must fail (42.17 to 45.19 dB in CI 5d73bc0). `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (929 of 2,109 words differ in CI 5d73bc0). `tests/faults/integrator2_starved.patch` draws integrator 2's bias mirror at half its width, so that its OTA slews through a full-scale tone's larger steps while the DC density stays where it was, and fidelity_inband must fail (5.63 at ss_cold and above 1 at tt as well in CI 5d73bc0, 0.16 at ff_hot). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables and the cost table from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and `make model`, the drawn layout and runs of frontend_highpass and frontend_noise at tt in build/plots_runs.
+Five planted faults are patches applied to a copy of the project, each of which says in its first lines that it is a deliberate test bug. `tests/faults/trim_step_short.patch` draws the trim DAC's step resistor at a tenth of its length, and the highpass row must fail. `tests/faults/input_pair_aabb.patch` redraws the input pair as AABB/AABB, and matching_centroid must fail. `tests/faults/integrator_ci_half.patch` draws integrator 1's Ci at half size in `spice/modulator.spice`, and the model's sndr row must fail (42.17 to 45.19 dB in CI 469792e). `tests/faults/decimator_truncation.patch` truncates the decimator's result in place of rounding it, and decimator_bench must fail (929 of 2,109 words differ in CI 469792e). `tests/faults/integrator2_starved.patch` draws integrator 2's bias mirror at half its width, so that its OTA slews through a full-scale tone's larger steps while the DC density stays where it was, and fidelity_inband must fail (5.63 at ss_cold and above 1 at tt as well in CI 469792e, 0.16 at ff_hot). The datasheet is `doc/datasheet.md`, the crossed corners are in `doc/crossed_corners.md`, the findings of the design reviews and what covers each are in `doc/design_review.rst`, and each design failure met on the way is in `doc/failures.md`. `make results RUN="..."` rewrites the results tables, the cost table, the model's tables and the channel's SNR from the last `make check`, and `make plots` rewrites the plots from the records of `make sndr` and `make model`, the drawn layout and runs of frontend_highpass and frontend_noise at tt in build/plots_runs.
 
 ## Model
 
@@ -120,28 +120,28 @@ Each ngspice run takes one thread, and signoff spreads the runs over the cores. 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
 | Configuration | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|---|
-| channel | modulator_density | 20 | 169 | 52.4 |
-| channel | model_agreement | 6 | 211 | 19.9 |
-| channel | model_fidelity | 3 | 198 | 9.4 |
-| channel | model | 3 | 164 | 8.1 |
-| channel | chain | 3 | 158 | 7.7 |
-| channel | frontend_drift | 3 | 152 | 7.2 |
-| channel | frontend_gain | 23 | 19 | 6.6 |
-| channel | flow | 1 | 111 | 1.9 |
+| channel | modulator_density | 20 | 166 | 52.0 |
+| channel | model_agreement | 6 | 213 | 20.0 |
+| channel | model_fidelity | 3 | 214 | 10.3 |
+| channel | model | 3 | 163 | 8.0 |
+| channel | frontend_drift | 3 | 156 | 7.6 |
+| channel | chain | 3 | 156 | 7.6 |
+| channel | frontend_gain | 23 | 20 | 6.8 |
+| channel | flow | 1 | 113 | 1.9 |
 | channel | frontend_highpass | 11 | 9 | 1.5 |
-| channel | frontend_noise | 3 | 23 | 1.0 |
-| channel | frontend_powerup | 3 | 13 | 0.6 |
+| channel | frontend_noise | 3 | 20 | 0.9 |
+| channel | frontend_powerup | 3 | 12 | 0.6 |
 | channel | modulator_stability | 3 | 5 | 0.2 |
 | channel | frontend_stability | 1 | 10 | 0.2 |
-| channel | decimator | 1 | 9 | 0.2 |
+| channel | decimator | 1 | 9 | 0.1 |
 | channel | startup | 3 | 1 | 0.1 |
-| frontend | frontend_matching | 3 | 17 | 0.6 |
-| all | | | | 117.3 |
+| frontend | frontend_matching | 3 | 18 | 0.6 |
+| all | | | | 118.3 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI 5d73bc0, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) took 30 min 5 s of wall time and 138 min 3 s of CPU time, as it printed, and exited 0. The runs of the table add up to 117.3 minutes, and the rest is the planted faults (570 s of wall time for the four of the channel), the layout and its extraction, signoff's own checks and the tests. The 1,024-cycle modulator runs took 2.6 minutes on average in modulator_density and 169 s at most, against a target of 4. The same simulations took 131 to 160 CPU minutes on the machine of CI 6d6bf04 with fewer runs, so the speed of the machine is part of every cost figure, and on a machine 30 % slower this run would reach about 180 CPU minutes. CI of 6d6bf04 took 309 CPU minutes on another machine of this kind, against 147 on the machine of its landing; on such a machine this run would pass 180 CPU minutes and could not fit two cores in 120 minutes, which this session's machine did not show, so the transistor runs were not cut.
+The whole `.ci/run` of that run (CI 469792e, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) took 31 min 13 s of wall time and 140 min 55 s of CPU time, as it printed, and exited 0. CI 5d73bc0, whose simulations are the same, took 30 min 5 s and 138 min 3 s and gave every figure of both values files alike. The runs of the table add up to 118.3 minutes, and the rest is the planted faults (626 s of wall time for the four of the channel), the layout and its extraction, signoff's own checks and the tests. The 1,024-cycle modulator runs took 2.6 minutes on average in modulator_density and 166 s at most, against a target of 4. The same simulations took 131 to 160 CPU minutes on the machine of CI 6d6bf04 with fewer runs, so the speed of the machine is part of every cost figure, and on a machine 30 % slower this run would reach about 180 CPU minutes. CI of 6d6bf04 took 309 CPU minutes on another machine of this kind, against 147 on the machine of its landing; on such a machine this run would pass 180 CPU minutes and could not fit two cores in 120 minutes, which this session's machine did not show, so the transistor runs were not cut.
 
-The model's benches cost 37 minutes of the table: six agreement runs of 3.3 minutes each (a 273-cycle parameter run of about 45 s and a 1,026-cycle transistor run), three model runs of 2.7 minutes (the parameter run, then 1,048,832 cycles of the model for the 12-bit words and 2,098,431 cycles for the 16-bit words in Icarus, and the OTA's .noise run), and three model_fidelity runs of about 3.1 minutes (the parameter run and a 1,030-cycle transistor run). The planted Ci slip reruns the model bench at each corner and the starved integrator 2 reruns model_fidelity at each corner. The flow is the one run that uses more than one thread: it took 111 s of wall time on four cores. The whole run stays under the 180 CPU minutes that CI allows, with 42 to spare, and at its aim of 30 minutes on eight cores. On a machine with two cores its work would take at least 70 minutes of wall time (half the CPU time), inside CI's limit of 120 minutes, an estimate that has not been run.
+The model's benches cost 38 minutes of the table: six agreement runs of 3.3 minutes each (a 273-cycle parameter run of about 45 s and a 1,026-cycle transistor run), three model runs of 2.7 minutes (the parameter run, then 1,048,832 cycles of the model for the 12-bit words and 2,098,431 cycles for the 16-bit words in Icarus, and the OTA's .noise run), and three model_fidelity runs of about 3.4 minutes (the parameter run and a 1,030-cycle transistor run). The planted Ci slip reruns the model bench at each corner and the starved integrator 2 reruns model_fidelity at each corner. The flow is the one run that uses more than one thread: it took about 110 s of wall time on four cores. The whole run stays under the 180 CPU minutes that CI allows, with 39 to spare, and near its aim of 30 minutes on eight cores. On a machine with two cores its work would take at least 70 minutes of wall time (half the CPU time), inside CI's limit of 120 minutes, an estimate that has not been run.
 
 The runs' wall times added up to 389 minutes in CI 08cd280, to 199 minutes in CI fa4c01f, to 133 minutes in CI f249d79 and to 106 minutes in CI 38046c6, before the model's runs. The changes up to f249d79, in order:
 

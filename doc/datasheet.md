@@ -103,7 +103,7 @@ The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol a
 The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input and its change when the decision repeats, a cubic input term, one step for each DAC polarity, a leak, a step left by the previous decision, a compression of its output by third- and fifth-order terms, and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 273-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone, then DC at 1.05 and 1.5 of full scale each way, then twice full scale each way, so that a slip in that file reaches the model. The fit holds over each integrator's window, the largest output over which its residual stays within the kT/C noise at its input. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. The parameters at each corner come from the model bench:
 
 <!-- model parameter table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: CI 5d73bc0, 2026-12-21.
+Figures from run: CI 469792e, 2026-12-21.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -148,7 +148,7 @@ model_agreement runs the modulator on transistors for 1,026 cycles from reset at
 | ff_hot | -0.4 | 347 | 347 | 0 | 28 |
 | ff_hot | +0.3 | 635 | 635 | 0 | 86 |
 
-These figures come from CI 5d73bc0 (model_ones, transistor_ones and same_decisions of each run).
+These figures come from CI 469792e (model_ones, transistor_ones and same_decisions of each run), the same as in CI 5d73bc0.
 
 The first decision after the release is made on integrator 2 within microvolts of zero, and it depends on the input. The agreement bench therefore starts its parameter run at its own DC input for 16 cycles and takes the first decision from there. With the first decision taken from the tone's start, the ss_cold runs started on the other decision and differed by two counts at both inputs (0.488 %, in a signoff sim run before 21227fa, doc/failures.md).
 
@@ -157,7 +157,7 @@ The first decision after the release is made on integrator 2 within microvolts o
 model_fidelity holds the model to a transistor run that its fit never saw. The modulator's schematic runs for 1,030 cycles with a 0 dBFS tone at 1,250 Hz, the model makes one update from each recorded state, and each update is compared with the next recorded state over the last 1,024 cycles. The in-band error is that residual referred to the input and weighted by the decimator's sinc3 in the 5 kHz band, and the row fidelity_inband holds it to the model's own kT/C noise read the same way. The broadband residuals are the plain rms of each integrator's residual at its output. The fitted windows are those of the bench's own parameter run at the corner, and a swing beyond them means the run took the model where its fit did not reach.
 
 <!-- held-out table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: CI 5d73bc0, 2026-12-21.
+Figures from run: CI 469792e, 2026-12-21.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -214,7 +214,7 @@ The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Ha
 With its lfp input high, the decimator gives 16-bit words at 2.5 kS/s, 256 clock cycles a word. The model bench records 8,192 of these words for a -3 dBFS tone at 99.79 Hz with the model's kT/C noise on, and reads the SNDR and the third harmonic in the band up to 625 Hz. Integrator 1's OTA noise is not shaped by the loop and the model does not carry it, so the SNR adds a .noise estimate of it from 0.5 to 625 Hz, input-referred, to the noise of the words as power. The SNR leaves the harmonics out and can therefore stand above the SNDR. The words come from the model with its parameters taken from the modulator's schematic, and the OTA noise from the OTA's schematic.
 
 <!-- LFP table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: CI 5d73bc0, 2026-12-21.
+Figures from run: CI 469792e, 2026-12-21.
 
 | Corner | SNDR | HD3 | Noise of the words | Integrator 1 OTA noise | SNR |
 |---|---|---|---|---|---|
@@ -223,7 +223,7 @@ Figures from run: CI 5d73bc0, 2026-12-21.
 | ff_hot | 83.59 dB | -91.7 dBc | 12.04 uV rms | 6.99 uV rms | 83.09 dB |
 <!-- end of LFP table -->
 
-Over three phases of the tone (0, 1.5 and 3.0 rad at time zero) the model's LFP record at tt gives an SNDR of 83.18 to 83.32 dB and an SNR of 83.76 to 83.82 dB, so one record of 8,192 words holds the figure to about 0.15 dB (the model with its tt parameters in Icarus, run by hand on the working tree after e8f1fff). The kT/C noise fills this band, so the words' noise is about 11 uVrms at the modulator input against 7 uVrms from integrator 1's OTA. The model's third harmonic in these words (-87 to -94 dBc) comes from its fitted input and compression terms. On transistors the third harmonic of the 4,096-cycle records of `make sndr` reads -73 to -87 dBc in the 5 kHz band. There an SNDR near 69 dB spreads about -79 dBc of quantization noise over each three bins that the harmonic takes, so those readings are mostly noise, and the third harmonic is printed beside the SNR and holds no row.
+Over three phases of the tone (0, 1.5 and 3.0 rad at time zero) the model's LFP record at tt gives an SNDR of 83.18 to 83.32 dB and an SNR of 83.76 to 83.82 dB, so one record of 8,192 words holds the figure to about 0.15 dB (the model with its tt parameters in Icarus, run by hand on the working tree after e8f1fff). The kT/C noise fills this band, so the words' noise is 10 to 12 uVrms at the modulator input against 7 to 8 uVrms from integrator 1's OTA (CI 469792e). The model's third harmonic in these words (-87 to -93 dBc) comes from its fitted input and compression terms. On transistors the third harmonic of the 4,096-cycle records of `make sndr` reads -73 to -87 dBc in the 5 kHz band. There an SNDR near 69 dB spreads about -79 dBc of quantization noise over each three bins that the harmonic takes, so those readings are mostly noise, and the third harmonic is printed beside the SNR and holds no row.
 
 ### Amplitude sweep
 
@@ -254,7 +254,7 @@ lfp passes through two flops, so it may change at any time. The new level reache
 | First valid word after lfp changes, first sampled at edge i | edge i + 130 (203 us) | edge i + 1026 (1.603 ms) |
 | First valid word after a release of rst_n | edge 31, partial | edge 1026, whole |
 
-The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 5d73bc0):
+The droop is left to the host. The decimator bench reads it from the RTL's words in Icarus, against the tone of the ideal second-order bitstream that drives it (CI 469792e, the same in CI 5d73bc0):
 
 | Tone | Mode | Droop of the RTL | sinc3 alone |
 |---|---|---|---|
@@ -262,16 +262,16 @@ The droop is left to the host. The decimator bench reads it from the RTL's words
 | 5 kHz | 12-bit | 2.735 dB | 2.734 dB |
 | 625 Hz | 16-bit | 2.736 dB | 2.736 dB |
 
-In CI 5d73bc0 the bench compared 2,109 12-bit words and 1,368 words of the LFP and mode-change cases with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset or a mode change. The planted truncation slip makes 929 of the 2,109 12-bit words differ there, and 699 of the 1,368 LFP words in a signoff sim run of the bench on the working tree over 9dadb29.
+In CI 469792e the bench compared 2,109 12-bit words and 1,368 words of the LFP and mode-change cases with its reference, 256 of them from the model's bitstream at -3 dBFS, and found no difference, and no output bit was unknown at any cycle after a reset or a mode change. The planted truncation slip makes 929 of the 2,109 12-bit words differ there, and 699 of the 1,368 LFP words in a signoff sim run of the bench on the working tree over 9dadb29.
 
-The stock OpenROAD flow on sky130hd routes the decimator with both modes in 1,244 cells (fill and taps left out) on a core of 29,875 um2, with no routing or antenna violation. With a 5 % derate, the worst setup slack is 7.65 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n and lfp, and the worst hold slack is 0.17 ns at the fast corner, on the synchroniser's second flop (CI 5d73bc0). BS has 671.2 ns of setup slack at the slow corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
+The stock OpenROAD flow on sky130hd routes the decimator with both modes in 1,244 cells (fill and taps left out) on a core of 29,875 um2, with no routing or antenna violation. With a 5 % derate, the worst setup slack is 7.65 ns at the slow corner, on the 10 ns bound that the SDC sets for the spread of rst_n and lfp, and the worst hold slack is 0.17 ns at the fast corner, on the synchroniser's second flop (CI 469792e). BS has 671.2 ns of setup slack at the slow corner. The Liberty corners are ss_100C_1v60 and ff_n40C_1v95. The kit has no sky130_fd_sc_hd Liberty at 1.98 V, so the fast corner is the fastest the kit has at 1.95 V. The decimator's supply current is not part of the analog supply current that the specification bounds, and it has not been estimated.
 
 ## Figures at each corner
 
 Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. The sndr rows come from the model, with its parameters from runs of the modulator's schematic, and model_agreement compares the model with that schematic. The decimator rows come from its RTL in Icarus and from its routed database, and they run once, under the name tt. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI 5d73bc0, 2026-12-21.
+Figures from run: CI 469792e, 2026-12-21.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
@@ -331,7 +331,7 @@ vn_conv = (0.4 V / sqrt(2) x 10^(-3/20)) / 10^(SNDR/20) / 100
 A is the tone at the electrodes, 2.83 mVrms at full scale (+-4 mV) and 2.00 mVrms at -3 dBFS. vn_fe is frontend_noise.vin_uvrms, the .noise estimate of the extracted front end from 10 Hz to 5 kHz, referred to the input. vn_conv is taken from the model's sndr_db for a -3 dBFS tone in the 5 kHz band, which carries the kT/C noise, the quantization and the 12-bit rounding, and is referred to the electrodes through the front end's gain of 100. The same vn_conv is used at full scale. The table is written by `tools/channel_snr.py` from the values of the named run.
 
 <!-- channel SNR table: written by tools/channel_snr.py from the values of a signoff run -->
-Figures from run: CI 5d73bc0, 2026-12-21.
+Figures from run: CI 469792e, 2026-12-21.
 
 | Corner | Front-end noise | Converter SNDR, -3 dBFS | Converter at the electrodes | Total | SNR, full scale | SNR, -3 dBFS |
 |---|---|---|---|---|---|---|

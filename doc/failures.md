@@ -80,6 +80,7 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **A clean DRC or antenna report is an empty file.** 5_route_drc.rpt, drt::check_drc and check_antennas -report_file write nothing when clean, and drt::check_drc prints no count. flow/flow.py fails on a missing report and reads an empty one as zero. Run: a trial flow and a probe script.
 - **check_setup flagged the reset input.** An input with only a set_max_delay is reported as missing its input delay, although OpenSTA times the path. The SDC gives rst_n an input delay of zero. Run: a probe SDC without it.
 - **The flow ignores openroad on PATH.** Outside a Nix shell, OPENROAD_EXE defaults to a path under the flow's own tools folder. A fault test with a stand-in openroad needs OPENROAD_EXE set. Run: the failure test with a stand-in openroad.
+- **lfp left unconstrained by a false path.** With lfp declared a false path, the first synchroniser flop's data input had no constraint, and flow.py failed on check_setup's warning of an unconstrained endpoint. lfp now has an input delay, a 10 ns bound on its spread and no hold check, as rst_n has, and its bound is met by 9.39 ns at the slow corner. Run: the flow bench through signoff sim on the working tree over 9dadb29.
 
 ## Model
 
@@ -89,6 +90,9 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **First decision taken from the wrong run.** With the reset states and first decision taken from the parameter run's tone, model_agreement at ss_cold started on a zero where the transistors started on a one, at both inputs, and the counts differed by two (0.488 % against 0.5 %). The first strobe sees integrator 2 within microvolts of zero, so the decision depends on the input. The agreement bench now starts its parameter run at its own DC input for 16 cycles, and every point differs by one count or none. Run: model_agreement at every corner through signoff sim, before and after.
 - **Parameters depend on signoff's ngspice settings.** The same deck run by hand and through signoff gave different decisions from cycle 1, because signoff's .spiceinit sets ngbehavior=hsa and numdgt=10. The model's decks run only inside signoff's benches, so parameters and transistor runs share those settings. Run: the parameter deck at tt by hand and through signoff sim.
 
+- **Transistor record one cycle later than the model's.** The SNDR deck stopped 0.75 of a period after its last cycle, which left 4,099 rising edges after the release, so its last 4,096 bits began one cycle after the model's record of the same tone. It now stops 0.25 of a period after, and at a phase of 0 the model run beside each record gives exactly the figures of the model bench. Run: sndr_modulator and sndr_model at tt, 24-cycle checks at three phases.
+- **Ideal loop at the wrong phase.** spectrum.py built its ideal-loop record from a sine of phase 0 whatever the deck's phase, so ideal_sndr_db and sndr_loss_db at 90 degrees were taken against the wrong record. The post-processing now takes the deck's phase. The transistor figures were never affected. Run: make sndr at 90 degrees.
+- **Series voltage probe read the OTA noise 1.7 times too high.** In the .noise deck of integrator 1's OTA a voltage source in series with the gates also charges the pair's 0.86 pF of gate capacitance through the network, which the OTA's own noise never does, and it read 19.15 uVrms against 11.31 uVrms from 0.1 Hz to 10 kHz at tt. The deck now drives a differential current across the input pair's channels and divides by gm, which agrees within 0.6 % with a gate probe in a purely resistive loop. Run: model/ota_noise.py at tt by hand, with both probes.
 - **Threshold in the middle of a wide gap.** The parameter run holds few decisions within a few millivolts of zero, so the middle of its widest gap put the threshold at +3.08 mV at tt. On the held-out 0 dBFS tone the circuit decided a one at integrator 2 outputs of +0.14 to +2.6 mV, and the model's threshold got 7 of 1,024 decisions wrong, beyond the 1 in 256 allowed. The parameter run held a single decision within 4 mV of zero at tt and none at ss_cold, where the held-out run held about fifteen. Of the thresholds that leave the fewest misfits, the one nearest zero is now taken, at most 10 uV inside its gap. A first version stood a quarter of the gap inside and still put the threshold at 1.08 to 1.39 mV at tt. A comparator that sees integrator 2 before its last step settles was tried too, with that share read 0.5 ns after the falling edge: it was 0.3 % at tt, but at ff_hot the latch's kickback had already moved integrator 2 by millivolts at that instant, and the model then got five decisions wrong in 1,024 at ff_hot against one without it, so it was left out. Runs: model_fidelity at each corner through signoff sim, with each version.
 - **Overload cycles narrowed integrator 2's window.** At ss_cold the fit held integrator 2 only to 0.64 V, because the first cycle of the +0.8 V overload stepped integrator 2 by 0.68 V with integrator 1 at 0.44 V, and it slewed there. No in-range signal takes such a step, so the overload now gives only the limits, and the fit takes the tone and DC cycles. Run: model_fidelity at ss_cold, and the parameter run's cycles read by hand.
 - **Integrator 1's window short of a full-scale tone.** Fitted over the tone and DC cycles alone, integrator 1 held over 0.37 to 0.39 V, while a 0 dBFS tone takes it to 0.41 to 0.43 V (make sweep on the working tree over 9dadb29, which marked -2 dBFS and above as outside). Taking the overload into integrator 1's fit widened its window to 0.88 to 1.03 V but doubled its in-band residual on the held-out tone (8.7 to 21.6 uV at tt), since the overload's large outputs pulled the compression terms. Eight cycles at +0.6 V and eight at -0.6 V after the DC now take integrator 1 to 0.97 to 1.24 V, and a fit over those cycles holds to 0.71 to 0.97 V with 8.2, 8.6 and 6.9 uV in band at tt, ss_cold and ff_hot. Runs: parameter runs with the push at each corner by hand, fitted against the held-out runs of model_fidelity.
