@@ -110,6 +110,13 @@ sndr_model:
 sndr_chain:
 	signoff sim sndr/sndr.toml sndr_chain -j 2 --out build/sndr_chain
 
+# POWER-UP
+# The whole channel through its supply ramp with the clock running and RSTN released at a set time,
+# at the locked corners and the crossings. The runs take 4 to 17 minutes each, about 4.5 CPU hours in all
+.PHONY: powerup
+powerup: layout
+	signoff sim powerup/powerup.toml chain_powerup -j $(JOBS) --out build/powerup
+
 # Drawn front end, from the sizes in its schematics
 .PHONY: layout
 layout: build/layout/frontend.gds build/layout/frontend.reduced.spice

@@ -232,7 +232,7 @@ def environment_float(name):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Bitstream figures from a wrdata file of CLK and BS")
-    parser.add_argument("figure", choices=["density", "gain"])
+    parser.add_argument("figure", choices=["density", "gain", "mean"])
     parser.add_argument("--file", default="bitstream.txt")
     parser.add_argument("--decision", help="wrdata file of STROBE, SETB and RESETB (density reads decision.txt)")
     parser.add_argument("--cycles", type=int, default=1024)
@@ -259,6 +259,8 @@ def main(arguments=None):
             ones = density(bits)
             print(f"density = {ones:.6f}")
             print(f"error_pct = {density_error_pct(ones, dc_input):.4f}")
+        elif options.figure == "mean":
+            print(f"offset_pct = {offset_pct(bits):.4f}")
         else:
             if options.freq is None or options.amplitude is None:
                 raise MeasurementError("gain needs --freq and --amplitude")

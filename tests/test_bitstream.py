@@ -387,3 +387,34 @@ def test_command_fails_without_file(tmp_path):
     result = run_command(["gain", "--freq", "1250", "--amplitude", "0.002"], tmp_path, {"SIGNOFF_VDD": "1.8"})
     assert result.returncode != 0
     assert "gain_db" not in result.stdout
+
+
+def test_command_mean_reads_only_the_last_cycles(tmp_path):
+    write_waveform(tmp_path / "bitstream.txt", [1] * 64 + [0, 0, 0, 1] * 48)
+    result = run_command(["mean", "--cycles", "192"], tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0
+    assert "offset_pct = -62.5000" in result.stdout
+    assert "late_edges = 0" in result.stdout
+
+
+def test_command_mean_sign(tmp_path):
+    write_waveform(tmp_path / "bitstream.txt", [0] * 64 + [1, 1, 1, 0] * 48)
+    result = run_command(["mean", "--cycles", "192"], tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0
+    assert "offset_pct = 62.5000" in result.stdout
+
+
+def test_command_mean_fails_on_garbled_file(tmp_path):
+    write_waveform(tmp_path / "bitstream.txt", [1, 0] * 128)
+    with open(tmp_path / "bitstream.txt", "a") as handle:
+        handle.write(" 4.1e-04 0.0 4.1e-04 high\n")
+    result = run_command(["mean", "--cycles", "192"], tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert result.returncode != 0
+    assert "offset_pct" not in result.stdout
+
+
+def test_command_mean_fails_on_short_record(tmp_path):
+    write_waveform(tmp_path / "bitstream.txt", [1, 0] * 64)
+    result = run_command(["mean", "--cycles", "192"], tmp_path, {"SIGNOFF_VDD": "1.8"})
+    assert result.returncode != 0
+    assert "offset_pct" not in result.stdout
