@@ -102,37 +102,26 @@ let replica = v(xch.xtrim.g)
 let vres = v(xch.vres)
 let output = v(xch.feoutp) - v(xch.feoutn)
 let last = length(time) - 1
-let replica_final = replica[last]
 let vres_final = vres[last]
 
-* REPLICA GATE
-* Last time before the release outside 5 mV (a fifth of a trim step) of the level at the end of the run,
-* counted from the end of the ramp. The release kicks the gate through the servo's input device, so
-* later times are left out. The drift over the last 100 us shows whether the end level is final
-let outside = (abs(replica - replica_final) gt 5m)*(time lt release)
-let replica_settle_us = 1e6*max(vecmax(time*outside) - ramp_end, 0)
+* REPLICA GATE AND VRES
+.include release.inc
+
+* The replica's level at the release against the end of the run, and its drift over the last 100 us,
+* which shows whether the end level is final
 let drift_start = tstop - 100u
 meas tran replica_at_release find v(xch.xtrim.g) at=$&release
 meas tran replica_before_end find v(xch.xtrim.g) at=$&drift_start
 let replica_release_mv = 1000*(replica_at_release - replica_final)
 let replica_final_v = replica_final
 let replica_drift_mv = 1000*(replica_final - replica_before_end)
-echo "replica_settle_us = $&replica_settle_us"
 echo "replica_release_mv = $&replica_release_mv"
 echo "replica_final_v = $&replica_final_v"
 echo "replica_drift_mv = $&replica_drift_mv"
-
-* VRES AFTER THE RELEASE
-* The servo slews VRES down from VDD in some tens of microseconds, so the window starts 100 us after the release
-let late = time gt (release + 100u)
-let vres_low = vecmin(vres + 10*(1 - late))
-let vres_high = vecmax(vres*late)
 let vres_final_mv = 1000*vres_final
-let vres_low_mv = 1000*vres_low
-let vres_spread_mv = 1000*(vres_high - vres_low)
+let vres_low_mv = 1000*vecmin(vres + 10*(1 - late))
 echo "vres_final_mv = $&vres_final_mv"
 echo "vres_low_mv = $&vres_low_mv"
-echo "vres_spread_mv = $&vres_spread_mv"
 
 * FRONT-END OUTPUT OFFSET
 * Averaged over 16 whole clock periods, since each sampling edge kicks the outputs

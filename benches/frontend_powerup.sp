@@ -58,13 +58,15 @@ set num_threads=1
 .include trim_search.inc
 alterparam search = 0
 reset
-save xch.xfe.gp xch.xfe.gn xch.feoutp xch.feoutn
+save xch.xfe.gp xch.xfe.gn xch.feoutp xch.feoutn xch.xtrim.g xch.vres
 
 * SUPPLY RAMP FROM ZERO, RESET FOR THE FIRST MILLISECOND
 tran 5u 15m 0 5u uic
 let common = (v(xch.xfe.gp) + v(xch.xfe.gn))/2
 let diff = v(xch.feoutp) - v(xch.feoutn)
-linearize common diff
+let replica = v(xch.xtrim.g)
+let vres = v(xch.vres)
+linearize common diff replica vres
 let points = length(time)
 let final = common[points - 1]
 let outside = abs(common - final) gt 5m
@@ -73,5 +75,10 @@ let settle_ms = 1000*max(vecmax(time*outside) - 100u, 0)
 let offset_mv = 1000*diff[points - 1]
 echo "settle_ms = $&settle_ms"
 echo "offset_mv = $&offset_mv"
+
+* TRIM REPLICA AND VRES
+let ramp_end = 100u
+let release = 1m
+.include release.inc
 .endc
 .end

@@ -251,3 +251,63 @@ def test_settling_dead_reference_fails_the_rows(tmp_path):
 def test_settling_missing_supply_fails(tmp_path):
     figures, log = run_case(tmp_path, "settling", drop="VS ")
     assert failed(log)
+
+
+# RELEASE FROM RESET
+
+def test_release_known_answer(tmp_path):
+    figures, log = run_case(tmp_path, "release")
+    assert not failed(log)
+    assert figures["replica_settle_us"] == pytest.approx(445.9, abs=1.5)
+    assert figures["vres_spread_mv"] == pytest.approx(20, abs=0.5)
+
+
+def test_release_earlier_fall(tmp_path):
+    figures, _ = run_case(tmp_path, "release", {"fall_end": "300u"})
+    assert figures["replica_settle_us"] == pytest.approx(198.1, abs=1.5)
+
+
+def test_release_settling_from_below(tmp_path):
+    figures, _ = run_case(tmp_path, "release", {"top": 0.1})
+    assert figures["replica_settle_us"] == pytest.approx(439.8, abs=1.5)
+
+
+def test_release_kick_before_the_release_counts(tmp_path):
+    figures, _ = run_case(tmp_path, "release", {"kick_at": "700u"})
+    assert figures["replica_settle_us"] == pytest.approx(648.9, abs=1.5)
+
+
+def test_release_vres_dip_and_bump(tmp_path):
+    dip, _ = run_case(tmp_path, "release", {"bump": "-30m"})
+    bump, _ = run_case(tmp_path, "release", {"bump": "15m"})
+    assert dip["vres_spread_mv"] == pytest.approx(30, abs=0.5)
+    assert bump["vres_spread_mv"] == pytest.approx(15, abs=0.5)
+
+
+def test_release_vres_window_starts_100us_after_release(tmp_path):
+    figures, _ = run_case(tmp_path, "release", {"bump_at": "1.04m"})
+    assert figures["vres_spread_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_release_dead_replica_fails(tmp_path):
+    figures, log = run_case(tmp_path, "release", {"top": 0, "final": 0, "kick": 0})
+    assert "replica_settle_us" not in figures
+    assert "error: the replica gate never came up" in log
+
+
+def test_release_short_run_fails(tmp_path):
+    figures, log = run_case(tmp_path, "release", {"stop": "1.05m"})
+    assert "vres_spread_mv" not in figures
+    assert "error: the run ends within 100 us of the release" in log
+
+
+def test_release_missing_replica_fails(tmp_path):
+    figures, log = run_case(tmp_path, "release", drop="VG ")
+    assert failed(log)
+    assert "replica_settle_us" not in figures
+
+
+def test_release_unsettled_at_the_release_fails(tmp_path):
+    figures, log = run_case(tmp_path, "release", {"fall_end": "1.2m", "kick_at": "1.25m"})
+    assert "replica_settle_us" not in figures
+    assert "error: the replica gate has not settled by the release" in log

@@ -72,7 +72,7 @@ make model    # the model bench at one corner (CORNER=tt), into build/model
 make sweep RUN="..."  # the model's amplitude sweep at each corner, into doc/model_sweep.md
 ```
 
-`make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr RUN="..."` records the transistor SNDR of the modulator alone for 4,096 cycles at tt, ss_cold and ff_hot, each at tone phases of 0, 90, 180 and 270 degrees, runs the model on each same record with its noise off (`make sndr_model` alone reruns that side), and writes the side-by-side table of the datasheet; it is not run in CI. `make sndr_chain` records the whole channel at tt and ss_cold. `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
+`make sim` runs the whole channel at the typical corner, and `make bench BENCH=frontend_gain CORNER=ss_cold` runs one bench at one corner. `make sndr RUN="..."` records the transistor SNDR of the modulator alone for 4,096 cycles at tt, ss_cold and ff_hot, each at tone phases of 0, 90, 180 and 270 degrees, runs the model on each same record with its noise off (`make sndr_model` alone reruns that side), and writes the side-by-side table of the datasheet; it is not run in CI. `make sndr_chain` records the whole channel at tt and ss_cold. `make crossed RUN="..."` runs the crossed corners of `crossed/crossed.toml` and writes `doc/crossed_corners.md`. `make powerup` runs the whole channel through its supply ramp with the clock running and RSTN released at a set time, at the locked corners and the crossings (`powerup/powerup.toml`); it is not run in CI. `.ci/run` installs what the tests need, builds the layout, prints `signoff/pending`, runs `make check` and `make test`, and prints its own wall and CPU time.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), with ngspice 45, Magic, netgen, KLayout's Python module and the sky130A PDK under `$PDK_ROOT`, and for the decimator and the model Icarus Verilog, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff judges every row of the specification at the typical, slow-cold and fast-hot corners and over fixed-seed mismatch samples, and for the drawn front end it also requires zero DRC errors and an LVS match. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which holds each unmet row and each part not built yet, with its reason and best figure.
 
@@ -180,7 +180,7 @@ The channel's pins are listed below.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | input | electrode, +-4 mV full scale differential |
 | CLK | input | 640 kHz, 0 or VDD |
-| RSTN | input | low resets the modulator and speeds the front end's settling |
+| RSTN | input | low resets the modulator and speeds the front end's settling; must be low while the supply comes up and until 1 ms after VDD reaches 1.62 V |
 | VREFP, VREFN | input | 0.97 V and 0.47 V from the bench |
 | TRIM3..TRIM0 | input | static trim code, TRIM3 the MSB |
 | BS | output | bitstream, changes a few ns after the falling CLK edge and is sampled at the rising edge |
