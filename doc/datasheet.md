@@ -13,6 +13,7 @@ The channel takes a differential electrode signal through 9.6 pF input capacitor
 | VCM | 0.72 V, made on chip from VREFP and VREFN |
 | Trim | 4-bit static code, chosen at each corner for a 1.6 Hz corner |
 | Words | 12 bits at 20 kS/s, offset binary, from the sinc3 decimator on the same clock |
+| Reset hold | RSTN low while the supply comes up and until 1 ms after VDD has reached 1.62 V, at power-up and after every interruption of the supply |
 
 ## Pins
 
@@ -21,7 +22,7 @@ The channel takes a differential electrode signal through 9.6 pF input capacitor
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | input | electrode, +-4 mV full scale differential |
 | CLK | input | 640 kHz, 0 or VDD |
-| RSTN | input | low resets the modulator and speeds the front end's settling |
+| RSTN | input | low resets the modulator and speeds the front end's settling; low through power-up for the reset hold of the operating conditions |
 | VREFP, VREFN | input | 0.97 V and 0.47 V |
 | TRIM3..TRIM0 | input | static trim code, TRIM3 the MSB |
 | BS | output | bitstream, changes a few ns after the falling CLK edge and is sampled at the rising edge |
@@ -45,7 +46,7 @@ The input common mode equals the output common mode, because the pseudo-resistor
 
 The feedback path on each side is two pseudo-resistor elements in series, and each element is two pfet_01v8 devices (0.42/8) in series with the well at their mid node. Cf is four 400 fF MIM capacitors in series (100 fF in all), and every node of the element chain sits on one of their taps. Each device then sees a quarter of the output swing, and no mid node lags the signal. The gate of each element is driven by an lvt NMOS follower whose input is the element's mid node. The follower's body is tied to its source in its own deep n-well, which brings its gain to 0.98, so the element's VSG holds while the output swings and the I-V curve stays odd. Two elements in series also halve the end-junction conduction that would otherwise floor the corner near 1.7 Hz at 70 C.
 
-The follower current comes from VRES, which a servo in trim_dac sets so that a master follower reproduces the gate level of a replica element at about 1 nA, less (code + 1) steps of 25 mV on a 1 Mohm res_high_po. Each step roughly halves the element current. While RSTN is low, VRES is pulled to VDD, an inverter that trips near 1 V pulls RSTB low, and an lvt PMOS across each element turns on with about 0.7 V of gate drive, so the OTA inputs settle to VCM within 25 us of the end of a 100 us supply ramp at every locked and crossed corner. Reset adds about 31 uA to the supply current while RSTN is low (tt).
+The follower current comes from VRES, which a servo in trim_dac sets so that a master follower reproduces the gate level of a replica element at about 1 nA, less (code + 1) steps of 25 mV on a 1 Mohm res_high_po. Each step roughly halves the element current. While RSTN is low, VRES is pulled up near VDD (about 1.5 V at tt, against the servo's output device), an inverter that trips near 1 V pulls RSTB low, and an lvt PMOS across each element turns on with about 0.7 V of gate drive. The OTA inputs then reach VCM within 25 us of the end of a 100 us supply ramp at every locked and crossed corner (frontend_powerup). The channel is not ready at that point, because the trim replica settles later, so RSTN must stay low for the whole reset hold of the operating conditions (Power-up and reset). Reset adds about 31 uA to the supply current while RSTN is low (tt).
 
 The trim search is one file, benches/trim_search.inc, included in the control block of every front-end bench and of the chain bench. An AC run steps the code and keeps the one whose corner lies nearest 1.6 Hz in log terms.
 
