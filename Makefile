@@ -112,7 +112,8 @@ sndr_chain:
 
 # POWER-UP
 # The whole channel through its supply ramp with the clock running and RSTN released at a set time,
-# at the locked corners and the crossings. The runs take 4 to 17 minutes each, about 4.5 CPU hours in all
+# at the locked corners and the crossings. Its 27 runs take about 4 to 20 minutes each, and 54 minutes of wall
+# time on seven cores
 .PHONY: powerup
 powerup: layout
 	signoff sim powerup/powerup.toml chain_powerup -j $(JOBS) --out build/powerup

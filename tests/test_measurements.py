@@ -262,19 +262,14 @@ def test_release_known_answer(tmp_path):
     assert figures["vres_spread_mv"] == pytest.approx(20, abs=0.5)
 
 
-def test_release_earlier_fall(tmp_path):
-    figures, _ = run_case(tmp_path, "release", {"fall_end": "300u"})
-    assert figures["replica_settle_us"] == pytest.approx(198.1, abs=1.5)
-
-
-def test_release_settling_from_below(tmp_path):
-    figures, _ = run_case(tmp_path, "release", {"top": 0.1})
-    assert figures["replica_settle_us"] == pytest.approx(439.8, abs=1.5)
-
-
-def test_release_kick_before_the_release_counts(tmp_path):
-    figures, _ = run_case(tmp_path, "release", {"kick_at": "700u"})
-    assert figures["replica_settle_us"] == pytest.approx(648.9, abs=1.5)
+@pytest.mark.parametrize("params, settle_us", [
+    ({"fall_end": "300u"}, 198.1),         # an earlier fall
+    ({"top": 0.1}, 439.8),                 # settling from below
+    ({"kick_at": "700u"}, 648.9),          # a kick before the release counts
+])
+def test_release_settling_known_answers(tmp_path, params, settle_us):
+    figures, _ = run_case(tmp_path, "release", params)
+    assert figures["replica_settle_us"] == pytest.approx(settle_us, abs=1.5)
 
 
 def test_release_vres_dip_and_bump(tmp_path):

@@ -46,7 +46,7 @@ The input common mode equals the output common mode, because the pseudo-resistor
 
 The feedback path on each side is two pseudo-resistor elements in series, and each element is two pfet_01v8 devices (0.42/8) in series with the well at their mid node. Cf is four 400 fF MIM capacitors in series (100 fF in all), and every node of the element chain sits on one of their taps. Each device then sees a quarter of the output swing, and no mid node lags the signal. The gate of each element is driven by an lvt NMOS follower whose input is the element's mid node. The follower's body is tied to its source in its own deep n-well, which brings its gain to 0.98, so the element's VSG holds while the output swings and the I-V curve stays odd. Two elements in series also halve the end-junction conduction that would otherwise floor the corner near 1.7 Hz at 70 C.
 
-The follower current comes from VRES, which a servo in trim_dac sets so that a master follower reproduces the gate level of a replica element at about 1 nA, less (code + 1) steps of 25 mV on a 1 Mohm res_high_po. Each step roughly halves the element current. While RSTN is low, VRES is pulled up near VDD (about 1.5 V at tt, against the servo's output device), an inverter that trips near 1 V pulls RSTB low, and an lvt PMOS across each element turns on with about 0.7 V of gate drive. The OTA inputs then reach VCM within 25 us of the end of a 100 us supply ramp at every locked and crossed corner (frontend_powerup). The channel is not ready at that point, because the trim replica settles later, so RSTN must stay low for the whole reset hold of the operating conditions (Power-up and reset). Reset adds about 31 uA to the supply current while RSTN is low (tt).
+The follower current comes from VRES, which a servo in trim_dac sets so that a master follower reproduces the gate level of a replica element at about 1 nA, less (code + 1) steps of 25 mV on a 1 Mohm res_high_po. Each step roughly halves the element current. While RSTN is low, VRES is pulled up to within about 0.3 V of VDD (1.5 V at tt, against the servo's output device), an inverter that trips near 1 V pulls RSTB low, and an lvt PMOS across each element turns on with about 0.7 V of gate drive. The OTA inputs then reach VCM within 25 us of the end of a 100 us supply ramp at every locked and crossed corner (frontend_powerup). The channel is not ready at that point, because the trim replica settles later, so RSTN must stay low for the whole reset hold of the operating conditions (Power-up and reset). Reset adds about 31 uA to the supply current while RSTN is low (tt).
 
 The trim search is one file, benches/trim_search.inc, included in the control block of every front-end bench and of the chain bench. An AC run steps the code and keeps the one whose corner lies nearest 1.6 Hz in log terms.
 
@@ -238,6 +238,24 @@ The SNDR is 67.7 to 67.9 dB at -3 dBFS, peaks at 68.8 to 68.9 dB at -1 dBFS and 
 
 A weak-inversion beta multiplier (K = 8, 138 um of res_high_po) makes 0.5 uA at tt. A start-up stack of four long PMOS devices pulls the core up until its NMOS diode conducts, and then leaves about 10 nA flowing. Long-channel NMOS mirrors sink 1 uA for the front-end OTA and integrator 1 and 0.5 uA each for the front-end CMFB, the trim DAC and integrator 2.
 
+## Power-up and reset
+
+The reset hold of the operating conditions is set by the trim DAC's replica element. As the bias starts during the supply ramp, the replica's gate is pulled up to 0.81 to 0.97 V, and it can then fall only on the replica's 1 nA sink. It reaches its level (0.17 to 0.53 V over the corners) 0.28 to 0.56 ms after the end of a 100 us ramp. While RSTN is low, VRES is held up and the servo's output is overridden, so the servo starts to follow the replica only at the release. A release 50 us after the ramp hands the servo a target 0.36 to 0.57 V above the replica's settled level, and the servo drives VRES to 0 V. The followers' sinks then turn off and the pseudo-resistors open, so the front end's inputs have no DC path until the replica comes down and VRES follows it. An offset that builds up in that time decays only through the 1.6 Hz corner. The clock may run through the hold.
+
+`make powerup` runs the whole channel from its supply ramp with the clock running, RSTN low from the start and no input signal. It reads the replica's settling before the release, the spread of VRES from 100 us after the release to the end of the run, the front end's differential output averaged over 16 clock periods from 30 us after the release, and the mean of the 192 bits from 30 us after the release in percent of full scale, where one bit moves the mean by 1.3 %.
+
+| Sequence | Points | Replica settled, from the end of the ramp | VRES spread | Front-end offset after the release | Bitstream mean |
+|---|---|---|---|---|---|
+| 100 us ramp, release 1 ms after its start | tt, ss_cold, ff_hot and the 12 crossings | 0.28 to 0.56 ms | 0.30 to 1.58 mV | -2.3 to +2.5 mV | 0 % |
+| 1 ms ramp, release 1 ms after its end | tt, ss_cold, ff_hot | 0 to 0.34 ms | 0.52 to 0.79 mV | -1.1 to +0.5 mV | 0 % |
+| 90 us off after a first power-up, 10 us ramp, release 1 ms after its start | tt, ss_cold, ff_hot | 0.13 to 0.15 ms | 0.47 to 0.73 mV | -0.11 to -0.05 mV | 0 % |
+| 100 us ramp, release 50 us after its end | tt, ss_cold, ff_hot | not settled, 0.36 to 0.57 V high | 113 to 385 mV | -289 mV at ss_cold, within 3 mV elsewhere | -83.3 % at ss_cold, +1.3 % at tt, 0 % at ff_hot |
+| 90 us off after a first power-up, 10 us ramp, release 60 us after its end | tt, ss_cold, ff_hot | not settled, 56 to 60 mV high | 0.25 to 1.07 mV | within 0.1 mV | 0 % |
+
+The longest settling, 0.56 ms, is at sf, 1.62 V, 0 C, and the hold leaves at least 0.44 ms beyond it. In the early release at ss_cold VRES stayed below 50 mV for 190 us, and the run ended with the front end 345 mV off centre and VRES still rising. At tt and ff_hot it stayed below 50 mV for 116 and 46 us, and the offset stayed small, so the bitstream alone does not show an early release at every corner. After the supply had been off for 90 us the replica rose only to 0.40 to 0.59 V, and a release 60 us after the ramp left the channel within one bit of centre, but the replica was still more than two trim steps above its level. Its starting level depends on what the interruption leaves on its gate, and this one sequence does not bound that, so the hold applies after every interruption.
+
+The figures come from `make powerup` on fcd2713 for the releases at 1 ms, and from the same bench on c7e3c48 for the early releases (`signoff sim` with `--at` for the hold), on the extracted front end with the other blocks on their schematics. In CI, frontend_powerup (clock held, release 0.9 ms after the end of a 100 us ramp) prints the replica's settling and the spread of VRES, which the rows powerup_replica and powerup_vres hold at tt, ss_cold and ff_hot.
+
 ## Decimator
 
 The decimator filters BS with three integrators at 640 kHz and three combs at the word rate in 25-bit registers. With lfp low it decimates by 32 and rounds the result half up to a 12-bit offset-binary word, held at 4095 so that a run of 94 ones or more reads as positive full scale and never wraps to code 0. A word is round(4096 x density), so a density of one half reads 2048, and the specification's full scale (+-4 mV at the input) spans codes 410 to 3686. These words are bit for bit those of the 16-bit-register design before the LFP mode (9,373 words and a reset compared in Icarus on the working tree over 9dadb29). The README gives the coding and the timing.
@@ -353,6 +371,7 @@ The plot is written by `tools/plots.py` from the 4,096-cycle record of the whole
 
 - The front end compresses at full scale at 70 C. The third harmonic of a full-scale tone reaches -33.7 dB at ff, 70 C, 1.62 V in CI 6d6bf04 (as in f249d79), and the project's row fe_hd3 (-50 dB) is open in signoff/pending with its three recorded attempts, out of reach inside the specified topology. The two-stage OTA of the third attempt is not taken, because the specification names a telescopic OTA. The crossed corners show the same compression at ff, 1.62 V, 70 C, at fs, 1.62 V, 0 C and at ff with high passives, and the gain at ff, 70 C, 1.62 V with typical passives is 39.11 dB, close to its 39 dB limit (doc/crossed_corners.md). The same third harmonic (-56.7 dB at full scale at tt) is the largest share of the whole channel's loss at tt, where its SNDR is 65.7 dB, 4.6 dB below the ideal loop.
 - The front-end benches hold CLK low, so that the front end drives integrator 1's sampling capacitors. The stopped modulator has no operating point of use: its integrators' outputs sit near the supply, and the comparator rests balanced with its tail on, drawing up to 0.24 mA from the benches' ideal supply. This does not reach the front end. Under a sustained full-scale tone at ff_hot, the input common mode drifts by -8.6 mV (limit 10 mV), against -0.4 mV before the sampling capacitors were on the outputs (doc/failures.md).
+- The channel needs RSTN low for 1 ms after the supply reaches 1.62 V, because the trim replica's gate settles on a 1 nA sink after the bias pulls it up during the ramp (Power-up and reset). A switch that discharged that gate while RSTN is low could shorten the hold. It has not been tried, and the circuit is unchanged.
 - The front-end OTA draws about 6.5 uA against its budget line of 4 uA. The total at tt is well within the specification's 40 uA.
 - The integrator OTA's output branches carry 0.5 uA, below the 2 uA slew figure of the plan. The steps it has to take are about 90 fC, so settling is not slew-limited.
 - The modulator's record at ss_cold lies 1.7 dB below the ideal loop (make sndr on f249d79). With the earlier step control it lay 3.7 dB below, with a third harmonic near -70 dBc, so that shortfall moved with the simulator's settings; integrator 2's slow settling, once the main suspect, is not confirmed.

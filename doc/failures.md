@@ -71,6 +71,8 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **SNDR records stopped by their run limits.** With the crossed corners and CI sharing the machine, the 4,096-cycle sndr_modulator runs passed their 30-minute limit, and the sndr_chain runs were stopped at 70 minutes to leave CI the cores, so no whole-channel record exists yet. The limits are now 90 and 240 minutes. Runs: make sndr at tt and ss_cold.
 
 - **Channel SNDR 4 to 9 dB below the ideal loop, open.** The 4,096-cycle sndr_chain records gave 63.0 and 64.2 dB at tt and ss_cold on e3374b2, and 61.5 and 65.2 dB on fa4c01f, against 70.3 dB for the ideal loop and 68.8 and 66.6 dB for the modulator alone. On e3374b2 the bitstream's mean moved from -0.04 over the whole record to -0.09 over its second half, so the front end was still settling from reset, and the power-up repair removed that drift (mean +0.005 in a 2,048-cycle run). Two 2,048-cycle diagnostic runs outside the product, one with the front end's VCM from an ideal source and one with ideal buffers between the front end and the modulator, gave no better SNDR than the channel as built, so neither the shared VCM nor the sampling kick sets it. At tt the third harmonic of the record (-65.4 dBc) matches the front end's own compression (frontend_gain's -56.7 dB at full scale, about -63 dB at -3 dBFS), which is the open row fe_hd3. Runs: sndr_chain at tt and ss_cold on e3374b2, 58f0d2c and fa4c01f, and the three 2,048-cycle diagnostic decks at tt. On f249d79, with the new step control and the front-end benches' clock fixed, the records give 65.7 and 64.6 dB, 4.6 and 5.7 dB below the ideal loop and about 4 dB below the modulator alone. At tt the third harmonic is -71.0 dBc, and bin 2 (312 Hz) holds -72 dBc against -113 dBc for the modulator alone, which points at the front end's output offset from the reset release (about -22 mV at the modulator input) still settling through the high-pass corner during the record. Runs: make sndr on f249d79, and the tt chain deck of CI f249d79 with the front-end outputs saved.
+- **Channel released from reset before the trim replica settles.** The datasheet gave only the front end's input settling, 25 us after a 100 us supply ramp, which read as if RSTN could rise then. With RSTN released 50 us after the end of the ramp, VRES fell to 0.4 mV at ss_cold and stayed below 50 mV for 190 us, the front end's output stood at -289 mV 30 us after the release and -345 mV at the end of the run, and the bitstream's mean read -83 % of full scale. VRES also fell to 8 mV at tt and 165 mV at ff_hot. As the bias starts during the ramp, the trim replica's gate is pulled up to about 0.9 V and then falls on the replica's 1 nA sink, which takes 0.28 to 0.56 ms after the end of the ramp over the locked corners and twelve crossings. RSTN low holds VRES up and leaves the replica alone, so an early release hands the servo a target 0.36 to 0.57 V too high, and it drives VRES to 0 V, which opens the pseudo-resistors. The circuit is unchanged. The datasheet now asks for RSTN low until 1 ms after VDD reaches 1.62 V, at power-up and after every interruption, and frontend_powerup prints the replica's settling before its release and the spread of VRES after it, held by the rows powerup_replica and powerup_vres. With the release 1 ms after the start of the ramp, the bitstream's mean was 0 % at every locked corner and crossing. Runs: make powerup on fcd2713, the early releases of its bench on c7e3c48, and frontend_powerup at tt, ss_cold and ff_hot.
+- **Power-up rows read as unmeasured.** In the first run of the power-up bench (make powerup on 5b1af35), cycled_vres read "not measured", because signoff took 0.73 mV against a 25 mV limit for a figure missing its unit prefix, while release_vres at 1.58 mV passed. The bench now lists vres_spread_mv as printed in mV, in both configurations. In the second run (fcd2713) the replica's check printed an "error:" line where the replica had not settled by an early release, which voided those runs and left their bitstream figures out. It now prints a plain note and leaves only the settling figure out, so a row on that figure still fails. Runs: make powerup on 5b1af35 and fcd2713.
 
 ## Decimator and flow
 
