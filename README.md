@@ -18,48 +18,48 @@ Verdicts of that run: channel OPEN, frontend PASS.
 
 | row | figure | limit | worst | at | all values | status | from | run |
 |---|---|---|---|---|---|---|---|---|
-| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.077 dB | tt sample 8 | 40.001 to 40.077 over 8 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.10647 Hz | tt sample 2 | 1.1065 to 1.7643 over 8 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI 3a7f8be, 2026-12-22 |
-| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI 3a7f8be, 2026-12-22 |
-| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI 3a7f8be, 2026-12-22 |
-| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI 3a7f8be, 2026-12-22 |
-| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI 3a7f8be, 2026-12-22 |
-| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI 3a7f8be, 2026-12-22 |
-| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| model_agreement | model_agreement.density_error_pct | <= 0.5 % | 0.2441 % | tt dc_input=-0.4 | 0 to 0.2441 over 6 | pass | model against the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| sndr | model.sndr_db | >= 60 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | pass | model, from the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| sndr_stretch | model.sndr_db | >= 66 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | stretch, met | model, from the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| decimator_bench | decimator.failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 3a7f8be, 2026-12-22 |
-| decimator_reset | decimator.unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 3a7f8be, 2026-12-22 |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 7.6483 ns | tt |  | pass | routed decimator, stock flow | CI 3a7f8be, 2026-12-22 |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.1708 ns | tt |  | pass | routed decimator, stock flow | CI 3a7f8be, 2026-12-22 |
-| flow_violations | flow.violations | <= 0 | 0 | tt |  | pass | routed decimator, stock flow | CI 3a7f8be, 2026-12-22 |
-| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| powerup_replica | frontend_powerup.replica_settle_us | 0 to 900 us | 280 us | ff_hot | 280 to 555 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| powerup_vres | frontend_powerup.vres_spread_mv | <= 25 mV | 0.687765 mV | ss_cold | 0.37149 to 0.68776 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI 3a7f8be, 2026-12-22 |
-| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI 3a7f8be, 2026-12-22 |
-| decimator_lfp_bench | decimator.lfp_failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 3a7f8be, 2026-12-22 |
-| decimator_lfp_reset | decimator.lfp_unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 3a7f8be, 2026-12-22 |
-| snr_lfp | model.snr_lfp_db | >= 80 dB | 83.09 dB | ff_hot | 83.09 to 84.03 over 3 | pass | model, from the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| fidelity_inband | model_fidelity.inband_ratio | <= 1 | 0.3382 | ss_cold | 0.2101 to 0.3382 over 3 | pass | model against the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| fidelity_misfits | model_fidelity.misfits_per_256 | <= 1 | 0.25 | ff_hot | 0 to 0.25 over 3 | pass | model against the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| fit_residual | model.fit_ratio | <= 1 | 0.3632 | ss_cold | 0.3082 to 0.3632 over 3 | pass | model, from the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| fit_misfits | model.comparator_misfits_per_256 | <= 1 | 0 | tt | 0 to 0 over 3 | pass | model, from the schematic modulator | CI 3a7f8be, 2026-12-22 |
-| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI 3a7f8be, 2026-12-22 |
-| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI 3a7f8be, 2026-12-22 |
+| chain_typical | chain.gain_db | 39 to 41 dB | 40.0206 dB | tt |  | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| chain | chain.gain_db | 39 to 41 dB | 39.9112 dB | ss_cold | 39.911 to 40.082 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| gain | frontend_gain.gain_db | 39 to 41 dB | 39.9358 dB | ff_hot | 39.936 to 40.057 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| gain_mismatch | frontend_gain.gain_db | 39 to 41 dB | 40.077 dB | tt sample 8 | 40.001 to 40.077 over 8 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| highpass | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.3042 Hz | ss_cold | 1.3042 to 2.1424 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| highpass_mismatch | frontend_highpass.corner_hz | 0.5 to 5 Hz | 1.10647 Hz | tt sample 2 | 1.1065 to 1.7643 over 8 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| noise | frontend_noise.vin_uvrms | <= 7 uVrms | 6.52088 uVrms | ss_cold | 6.2499 to 6.5209 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| fe_loop_pm | frontend_stability.pm_dm_deg | >= 55 deg | 92.9147 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| fe_cmfb_pm | frontend_stability.pm_cm_deg | >= 45 deg | 59.7876 deg | ss_cold |  | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| density | modulator_density.error_pct | <= 1 % | 0.293 % | ss_cold dc_input=0.5 | 0.0195 to 0.293 over 12 | pass | schematic | CI 4be6da4, 2026-12-22 |
+| density_mismatch | modulator_density.error_pct | <= 1 % | 0.4395 % | tt dc_input=0.5 sample 4 | 0.0488 to 0.4395 over 8 | pass | schematic | CI 4be6da4, 2026-12-22 |
+| sd_loop_pm | modulator_stability.pm_dm_deg | >= 55 deg | 68.586 deg | ff_hot | 68.586 to 69.548 over 3 | pass | schematic | CI 4be6da4, 2026-12-22 |
+| sd_cmfb_pm | modulator_stability.pm_cm_deg | >= 45 deg | 76.0653 deg | ss_cold | 76.065 to 76.265 over 3 | pass | schematic | CI 4be6da4, 2026-12-22 |
+| startup_time | startup.time_us | 0 to 100 us | 0.882943 us | ff_hot | 0.88294 to 5.9302 over 3 | pass | schematic | CI 4be6da4, 2026-12-22 |
+| startup_current | startup.iref_ua | >= 0.25 uA | 0.417189 uA | ss_cold | 0.41719 to 0.64057 over 3 | pass | schematic | CI 4be6da4, 2026-12-22 |
+| supply_current | chain.idd_ua | <= 40 uA | 17.918 uA | tt |  | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| model_agreement | model_agreement.density_error_pct | <= 0.5 % | 0.2441 % | tt dc_input=-0.4 | 0 to 0.2441 over 6 | pass | model against the schematic modulator | CI 4be6da4, 2026-12-22 |
+| sndr | model.sndr_db | >= 60 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | pass | model, from the schematic modulator | CI 4be6da4, 2026-12-22 |
+| sndr_stretch | model.sndr_db | >= 66 dB | 67.8 dB | ff_hot | 67.8 to 68 over 3 | stretch, met | model, from the schematic modulator | CI 4be6da4, 2026-12-22 |
+| decimator_bench | decimator.failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 4be6da4, 2026-12-22 |
+| decimator_reset | decimator.unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 4be6da4, 2026-12-22 |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 7.6483 ns | tt |  | pass | routed decimator, stock flow | CI 4be6da4, 2026-12-22 |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.1708 ns | tt |  | pass | routed decimator, stock flow | CI 4be6da4, 2026-12-22 |
+| flow_violations | flow.violations | <= 0 | 0 | tt |  | pass | routed decimator, stock flow | CI 4be6da4, 2026-12-22 |
+| powerup_settle | frontend_powerup.settle_ms | 0 to 10 ms | 0 ms | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| powerup_replica | frontend_powerup.replica_settle_us | 0 to 900 us | 280 us | ff_hot | 280 to 555 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| powerup_vres | frontend_powerup.vres_spread_mv | <= 25 mV | 0.687765 mV | ss_cold | 0.37149 to 0.68776 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| fe_hd3 | frontend_gain.hd3_db | <= -50 dB | -33.7272 dB | ff_hot temp=70 vdd=1.62 | -74.222 to -33.727 over 12, 4 outside | open (signoff/pending) | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| input_drift | frontend_drift.drift_mv | -10 to 10 mV | -8.62394 mV | ff_hot | -8.6239 to 8.5199 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| gmin_shift | frontend_highpass.gmin_shift_pct | 0 to 2 % | 0.254935 % | ss_cold | 0.25494 to 0.93375 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| late_edges | modulator_density.late_edges | <= 0 | 0 | tt dc_input=-0.5 | 0 to 0 over 12 | pass | schematic | CI 4be6da4, 2026-12-22 |
+| chain_late_edges | chain.late_edges | <= 0 | 0 | tt | 0 to 0 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| chain_offset | chain.offset_pct | -10 to 10 % | -4.8828 % | tt | -4.8828 to -4.3945 over 3 | pass | extracted front end, schematic elsewhere | CI 4be6da4, 2026-12-22 |
+| decimator_lfp_bench | decimator.lfp_failures | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 4be6da4, 2026-12-22 |
+| decimator_lfp_reset | decimator.lfp_unknown_outputs | <= 0 | 0 | tt |  | pass | RTL in Icarus | CI 4be6da4, 2026-12-22 |
+| snr_lfp | model.snr_lfp_db | >= 80 dB | 83.09 dB | ff_hot | 83.09 to 84.03 over 3 | pass | model, from the schematic modulator | CI 4be6da4, 2026-12-22 |
+| fidelity_inband | model_fidelity.inband_ratio | <= 1 | 0.3382 | ss_cold | 0.2101 to 0.3382 over 3 | pass | model against the schematic modulator | CI 4be6da4, 2026-12-22 |
+| fidelity_misfits | model_fidelity.misfits_per_256 | <= 1 | 0.25 | ff_hot | 0 to 0.25 over 3 | pass | model against the schematic modulator | CI 4be6da4, 2026-12-22 |
+| fit_residual | model.fit_ratio | <= 1 | 0.3632 | ss_cold | 0.3082 to 0.3632 over 3 | pass | model, from the schematic modulator | CI 4be6da4, 2026-12-22 |
+| fit_misfits | model.comparator_misfits_per_256 | <= 1 | 0 | tt | 0 to 0 over 3 | pass | model, from the schematic modulator | CI 4be6da4, 2026-12-22 |
+| matching_centroid | frontend_matching.centroid_offset_um | <= 0.1 um | 0 um | tt |  | pass | extracted layout | CI 4be6da4, 2026-12-22 |
+| matching_ratio | frontend_matching.ratio_mismatch_pct | <= 0.5 % | 0.0019 % | ff_hot | 0.0001 to 0.0019 over 3 | pass | extracted layout | CI 4be6da4, 2026-12-22 |
 <!-- end of results table -->
 
 ## Running it
@@ -122,28 +122,28 @@ Each ngspice run takes one thread, and signoff spreads the runs over the cores. 
 <!-- cost table: written by tools/cost_table.py from the run folders of a signoff run -->
 | Configuration | Bench | Runs | Longest run (s) | All runs (min) |
 |---|---|---|---|---|
-| channel | modulator_density | 20 | 411 | 125.3 |
-| channel | model_agreement | 6 | 459 | 42.8 |
-| channel | chain | 3 | 447 | 20.8 |
-| channel | model_fidelity | 3 | 431 | 20.3 |
-| channel | model | 3 | 374 | 18.3 |
-| channel | frontend_gain | 23 | 52 | 15.7 |
-| channel | frontend_drift | 3 | 330 | 15.5 |
-| channel | flow | 1 | 252 | 4.2 |
-| channel | frontend_highpass | 11 | 22 | 3.0 |
-| channel | frontend_noise | 3 | 60 | 2.6 |
+| channel | modulator_density | 20 | 395 | 121.4 |
+| channel | model_agreement | 6 | 504 | 47.4 |
+| channel | model_fidelity | 3 | 507 | 24.1 |
+| channel | chain | 3 | 429 | 20.3 |
+| channel | frontend_drift | 3 | 412 | 18.6 |
+| channel | model | 3 | 353 | 17.6 |
+| channel | frontend_gain | 23 | 47 | 13.9 |
+| channel | flow | 1 | 248 | 4.1 |
+| channel | frontend_highpass | 11 | 20 | 3.2 |
+| channel | frontend_noise | 3 | 54 | 2.4 |
 | channel | frontend_powerup | 3 | 27 | 1.2 |
-| channel | modulator_stability | 3 | 12 | 0.5 |
-| channel | decimator | 1 | 24 | 0.4 |
+| channel | modulator_stability | 3 | 13 | 0.5 |
 | channel | frontend_stability | 1 | 24 | 0.4 |
+| channel | decimator | 1 | 21 | 0.3 |
 | channel | startup | 3 | 3 | 0.1 |
-| frontend | frontend_matching | 3 | 43 | 1.1 |
-| all | | | | 272.2 |
+| frontend | frontend_matching | 3 | 11 | 0.5 |
+| all | | | | 275.9 |
 <!-- end of cost table -->
 
-The whole `.ci/run` of that run (CI 3a7f8be, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) exited 0 after 70 min 44 s of wall time and 323 min 0 s of CPU time, as it printed. That is over the 180 CPU minutes that CI allows and over its aim of 30 minutes. Its simulations are those of CI 469792e, with two more nodes saved in frontend_powerup, and every figure of the results table is the same as in that run, which took 31 min 13 s and 140 min 55 s. Every bench took 2.2 to 2.7 times as long as in CI 469792e (modulator_density's longest run 411 s against 166 s, the decimator's Icarus bench 24 s against 9 s), and the decimator bench alone, run again after CI on an idle machine, took 25 s, so the machine of this run was that much slower and the change did not add the time. The runs of the table add up to 272.2 minutes, and the rest is the planted faults (1,375 s of wall time for the four of the channel), the layout and its extraction, signoff's own checks and the tests. The 1,024-cycle modulator runs took 6.3 minutes on average in modulator_density, against a target of 4. CI of 6d6bf04 also took 309 CPU minutes on one machine of this kind against 147 on another, so the speed of the machine is part of every cost figure. On a machine as slow as this one, CI breaks its CPU budget, and on two of its cores the work would take about 160 minutes of wall time, over CI's limit of 120 minutes, an estimate that has not been run. The transistor runs have not been cut to fit such a machine.
+The whole `.ci/run` of that run (CI 4be6da4, a fresh clone with an empty HOME and ../shared beside it, alone on the eight cores) exited 0 after 72 min 51 s of wall time and 329 min 22 s of CPU time, as it printed. That is over the 180 CPU minutes that CI allows and over its aim of 30 minutes. CI 3a7f8be, whose simulations are the same, took 70 min 44 s and 323 min 0 s and gave every figure of the results table alike. Its simulations are those of CI 469792e, with two more nodes saved in frontend_powerup, and every figure of the results table is the same as in that run, which took 31 min 13 s and 140 min 55 s. In CI 3a7f8be every bench took 2.2 to 2.7 times as long as in CI 469792e (modulator_density's longest run 411 s against 166 s, the decimator's Icarus bench 24 s against 9 s), and the decimator bench alone, run again after that CI on an idle machine, took 25 s, so the machine of these runs was that much slower and the change did not add the time. The runs of the table add up to 275.9 minutes, and the rest is the planted faults (1,452 s of wall time for the four of the channel), the layout and its extraction, signoff's own checks and the tests. The 1,024-cycle modulator runs took 6.1 minutes on average in modulator_density and 395 s at most, against a target of 4. CI of 6d6bf04 also took 309 CPU minutes on one machine of this kind against 147 on another, so the speed of the machine is part of every cost figure. On a machine as slow as this one, CI breaks its CPU budget, and on two of its cores the work would take about 165 minutes of wall time, over CI's limit of 120 minutes, an estimate that has not been run. The transistor runs have not been cut to fit such a machine.
 
-The model's benches cost 81.4 minutes of the table (38 minutes in CI 469792e). In CI 469792e there were six agreement runs of 3.3 minutes each (a 273-cycle parameter run of about 45 s and a 1,026-cycle transistor run), three model runs of 2.7 minutes (the parameter run, then 1,048,832 cycles of the model for the 12-bit words and 2,098,431 cycles for the 16-bit words in Icarus, and the OTA's .noise run), and three model_fidelity runs of about 3.4 minutes (the parameter run and a 1,030-cycle transistor run). The planted Ci slip reruns the model bench at each corner and the starved integrator 2 reruns model_fidelity at each corner. The flow is the one run that uses more than one thread: it took about 110 s of wall time on four cores in CI 469792e and 252 s in CI 3a7f8be. CI 469792e stayed under the 180 CPU minutes that CI allows, with 39 to spare, and near its aim of 30 minutes on eight cores.
+The model's benches cost 89.1 minutes of the table (38 minutes in CI 469792e). In CI 469792e there were six agreement runs of 3.3 minutes each (a 273-cycle parameter run of about 45 s and a 1,026-cycle transistor run), three model runs of 2.7 minutes (the parameter run, then 1,048,832 cycles of the model for the 12-bit words and 2,098,431 cycles for the 16-bit words in Icarus, and the OTA's .noise run), and three model_fidelity runs of about 3.4 minutes (the parameter run and a 1,030-cycle transistor run). The planted Ci slip reruns the model bench at each corner and the starved integrator 2 reruns model_fidelity at each corner. The flow is the one run that uses more than one thread: it took about 110 s of wall time on four cores in CI 469792e and 248 s in CI 4be6da4. CI 469792e stayed under the 180 CPU minutes that CI allows, with 39 to spare, and near its aim of 30 minutes on eight cores.
 
 The runs' wall times added up to 389 minutes in CI 08cd280, to 199 minutes in CI fa4c01f, to 133 minutes in CI f249d79 and to 106 minutes in CI 38046c6, before the model's runs. The changes up to f249d79, in order:
 

@@ -104,7 +104,7 @@ The figures move with the simulator's settings by a few dB. On fa4c01f (chgtol a
 The specification's SNDR is taken from a real-number model of the modulator (`model/modulator_model.sv`), run in Icarus with the decimator's RTL behind it. Each integrator is one difference equation a clock cycle, with a gain for its input and its change when the decision repeats, a cubic input term, one step for each DAC polarity, a leak, a step left by the previous decision, a compression of its output by third- and fifth-order terms, and output limits, and the comparator compares integrator 2's held output with a threshold. The README gives the equations. Every parameter is taken, at the corner and mismatch sample of the run that uses it, from one 273-cycle run of the modulator level as wired (`spice/modulator.spice` on its schematic blocks), driven from reset with a -3 dBFS tone, then DC at 1.05 and 1.5 of full scale each way, then twice full scale each way, so that a slip in that file reaches the model. The fit holds over each integrator's window, the largest output over which its residual stays within the kT/C noise at its input. The kT/C noise of each sampling capacitor comes from its simulated capacitance and the corner's temperature. The parameters at each corner come from the model bench:
 
 <!-- model parameter table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: CI 3a7f8be, 2026-12-22.
+Figures from run: CI 4be6da4, 2026-12-22.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -158,7 +158,7 @@ The first decision after the release is made on integrator 2 within microvolts o
 model_fidelity holds the model to a transistor run that its fit never saw. The modulator's schematic runs for 1,030 cycles with a 0 dBFS tone at 1,250 Hz, the model makes one update from each recorded state, and each update is compared with the next recorded state over the last 1,024 cycles. The in-band error is that residual referred to the input and weighted by the decimator's sinc3 in the 5 kHz band, and the row fidelity_inband holds it to the model's own kT/C noise read the same way. The broadband residuals are the plain rms of each integrator's residual at its output. The fitted windows are those of the bench's own parameter run at the corner, and a swing beyond them means the run took the model where its fit did not reach.
 
 <!-- held-out table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: CI 3a7f8be, 2026-12-22.
+Figures from run: CI 4be6da4, 2026-12-22.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -215,7 +215,7 @@ The plot overlays the two 4,096-cycle bitstreams at tt with a 4-term Blackman-Ha
 With its lfp input high, the decimator gives 16-bit words at 2.5 kS/s, 256 clock cycles a word. The model bench records 8,192 of these words for a -3 dBFS tone at 99.79 Hz with the model's kT/C noise on, and reads the SNDR and the third harmonic in the band up to 625 Hz. Integrator 1's OTA noise is not shaped by the loop and the model does not carry it, so the SNR adds a .noise estimate of it from 0.5 to 625 Hz, input-referred, to the noise of the words as power. The SNR leaves the harmonics out and can therefore stand above the SNDR. The words come from the model with its parameters taken from the modulator's schematic, and the OTA noise from the OTA's schematic.
 
 <!-- LFP table: written by tools/model_table.py from the run folders of a signoff run -->
-Figures from run: CI 3a7f8be, 2026-12-22.
+Figures from run: CI 4be6da4, 2026-12-22.
 
 | Corner | SNDR | HD3 | Noise of the words | Integrator 1 OTA noise | SNR |
 |---|---|---|---|---|---|
@@ -290,7 +290,7 @@ The stock OpenROAD flow on sky130hd routes the decimator with both modes in 1,24
 Rows of the front-end benches and of the chain come from the netlist extracted from the drawn front end, with the other blocks on their schematics. The modulator, integrator and bias rows come from schematics, and the matching rows from the drawn GDS and its extraction. The sndr rows come from the model, with its parameters from runs of the modulator's schematic, and model_agreement compares the model with that schematic. The decimator rows come from its RTL in Icarus and from its routed database, and they run once, under the name tt. fe_hd3 spans the supply and temperature points of each corner.
 
 <!-- results table: written by tools/results_table.py from the files of a signoff run -->
-Figures from run: CI 3a7f8be, 2026-12-22.
+Figures from run: CI 4be6da4, 2026-12-22.
 
 | row | tt | ss_cold | ff_hot | mismatch samples | unit |
 |---|---|---|---|---|---|
@@ -352,7 +352,7 @@ vn_conv = (0.4 V / sqrt(2) x 10^(-3/20)) / 10^(SNDR/20) / 100
 A is the tone at the electrodes, 2.83 mVrms at full scale (+-4 mV) and 2.00 mVrms at -3 dBFS. vn_fe is frontend_noise.vin_uvrms, the .noise estimate of the extracted front end from 10 Hz to 5 kHz, referred to the input. vn_conv is taken from the model's sndr_db for a -3 dBFS tone in the 5 kHz band, which carries the kT/C noise, the quantization and the 12-bit rounding, and is referred to the electrodes through the front end's gain of 100. The same vn_conv is used at full scale. The table is written by `tools/channel_snr.py` from the values of the named run.
 
 <!-- channel SNR table: written by tools/channel_snr.py from the values of a signoff run -->
-Figures from run: CI 3a7f8be, 2026-12-22.
+Figures from run: CI 4be6da4, 2026-12-22.
 
 | Corner | Front-end noise | Converter SNDR, -3 dBFS | Converter at the electrodes | Total | SNR, full scale | SNR, -3 dBFS |
 |---|---|---|---|---|---|---|
