@@ -111,3 +111,4 @@ Each entry gives the symptom, the cause, the fix and the run that showed it. All
 - **A trim sweep solved to a flat 34 dB.** In that run, sample 2's sweep at code 4 gave a flat 34 dB response from 0.01 Hz to 1 kHz, which reads as a corner below 0.01 Hz, between 6.0 Hz at code 3 and 1.3 Hz at code 5. The same deck with KLU gave 2.69 Hz at code 4, so Sparse 1.3 had failed on that matrix. The sixteen-sweep search had passed over it, but the first binary search took code 3 and read 6.0 Hz, outside the 5 Hz limit of highpass_mismatch. A sweep whose gain at 1 kHz is more than 3 dB from 40 dB is now taken as a failed solve, and the search then sweeps every code and passes over the failed ones. KLU is not used in the front-end decks, because the same trim search took over four times as long with it. Runs: frontend_highpass at ss_cold over 8 samples, and the deck of sample 2 with every code printed, with Sparse 1.3 and with KLU.
 - **Extracted front end 1.6 times the cost of its schematic.** Magic's netlist holds 138 transistor fingers, 102 capacitor units and 1,331 wire capacitors, against 54 transistor instances in the schematics, and a 48-cycle chain run at ss_cold took 53 s of analysis against 33 s with the schematic front end. `tools/reduce_extraction.py` merges the parallel fingers and units into devices with m (55 transistors and 14 capacitors), keeps every wire capacitor, and is the netlist that signoff simulates through the `extracted` key. fe_loop_pm and fe_cmfb_pm at ss_cold read 92.91 and 61.23 deg on it, against 92.92 and 61.23 deg on Magic's netlist. Runs: 48-cycle chain runs at ss_cold, and frontend_stability at ss_cold on both netlists.
 - **Modulator runs still 1.7 times their budget.** CI fa4c01f took 6.7 minutes a 1,024-cycle run and 199 CPU minutes in all (185 alone in CI c8b6d58), against 180 before the model's runs. `rusage` of a 64-cycle modulator_density deck at tt gave 44,194 Newton iterations over 12,214 timepoints, 769 of them rejected, with 74 % of the analysis in device loading and 1,177 equations. Newton iterations of the same deck under other options: trtol=10 40,991; no breakpoints 40,500; an 80 ns step 42,512; reltol=2e-3 38,517; abstol=1e-11 43,928; vntol=1e-5 43,538; maxord=3 45,302; chgtol=3e-14 38,291; chgtol=1e-13 34,718 (2 rejected points); chgtol=1e-13 with the 80 ns step 32,482; and with the rising-edge breakpoints 0.5 ns apart 28,913. reltol was left at its default, because it also sets Newton's tolerance on every node. The integrator swings of these runs agree within 1 %, and after the reset release their decisions match the old settings' up to cycle 55 at tt and to cycle 70 at ss_cold and ff_hot, apart from the first decision after reset at tt, which is taken on a zero input. A set with five strobe breakpoints (0.5, 1, 2, 4 and 6 ns) left one strobe undecided in the crossed density run at ff, 1.62 V, 70 C, dc_input -0.5: on a 0.4 mV input, with steps of 0.27 to 0.6 ns from 1 ns into the strobe, the latch nodes alternated about their balanced level for the whole strobe. The seven strobe breakpoints stay. With them the 24 crossed density runs and the 20 of CI f249d79 had no late edge and no undecided strobe, and the 4,096-cycle modulator records gave 69.9 dB at tt and 68.6 dB at ss_cold. In the density runs of CI f249d79 the steps in the first 1.5 ns after each rising edge stayed at 0.22 ns or less, against the 0.42 ns step that once let the SR latch flip. The chain's record was also cut to 512 cycles, one whole period of its tone. CI f249d79 took 133.6 CPU minutes, at 4.3 minutes a modulator run. Runs: 64-cycle modulator_density decks at tt, ss_cold and ff_hot under twenty-six sets of options, `signoff sim crossed/crossed.toml modulator_density` with five and with seven strobe breakpoints, sndr_modulator at tt and ss_cold, and CI f249d79.
+- **CI over its CPU budget on a slower machine, open.** CI 3a7f8be and CI 4be6da4 exited 0 but took 323 and 329 CPU minutes and 71 and 73 minutes of wall time, against 180 CPU minutes. Their simulations are those of CI 469792e (141 CPU minutes) with two more nodes saved in frontend_powerup, and they gave the same figures. Every bench took 2.2 to 2.7 times as long, the Icarus decimator bench too (24 s against 9 s, and 25 s alone on an idle machine after the run), so the machine of these runs was slower. The transistor runs have not been cut to fit such a machine. Runs: .ci/run on fresh clones of 3a7f8be and 4be6da4, and the decimator bench alone.
